@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CORNER ?= tt
+BUILD := build/rtl
+IVERILOG := iverilog -g2012
+
+.PHONY: all rtl tdc tables test signoff clean
+
+all: rtl
+
+rtl: $(BUILD)/search.vvp $(BUILD)/search_locked.vvp
+
+$(BUILD)/search.vvp: rtl/search.sv benches/cosim/search_cosim.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -s search_cosim -o $@ $^
+
+$(BUILD)/search_locked.vvp: rtl/search.sv benches/cosim/search_locked_cosim.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -s search_locked_cosim -o $@ $^
+
+circuit/lector.sp: tools/gen_lector.py
+	$(PYTHON) $<
+
+tdc: rtl
+	$(PYTHON) -m lector.tdc --corner $(CORNER)
+
+tables:
+	$(PYTHON) tools/devtables.py
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/lector.toml
+
+clean:
+	rm -rf build

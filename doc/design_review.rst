@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading concrete cases through it. Each finding below was fixed in the
+plan before any circuit was drawn, and no limit of the specification was eased. The last column names what covers the
+case in this project now. Where that part is not built yet, the case stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trial launch passed a search flop, a kit buffer and the mux, and tap 32 met a flop's setup time, so a trial
+       judged the delay against about T less 0.5 to 1 ns. With a 1.33 code step, slow_cold kept code 0 at about 0.7 T.
+     - high
+     - A trial launches the reference's own edge along the run-mode path (run opens the mux in the low half-period and
+       launch holds the input high), and the first trial flop samples fbk on a buffered refd. Each code step is at
+       most 1.28.
+     - tdc.delay_mid_periods at every corner. The logic bench with delays just under and over one period is not
+       built yet.
+   * - 2
+     - At slow_cold the hold transmission gate stalls vctrl near 0.43 V from a discharged filter, so code 0 runs at
+       about 1.7 T and the loop settles at two periods.
+     - high
+     - Long-channel hold switch, and precharge must end within 5 mV of the mid tap at slow_cold from 0 V in 20 cycles.
+     - tdc prints precharge_residual_mv; tdc.delay_mid_periods.
+   * - 3
+     - With the divider off after release, its node went to a rail and the open hold switch leaked about 15 nA/um at
+       85 C, tens of ps of phase error at fast_hot.
+     - high
+     - The divider stays on, so its node stays at vdd/2 and the open switch leaks at most 1 nA.
+     - tdc.phase_error_ps at fast_hot.
+   * - 4
+     - The detector compared the mux's sharp refd edge with tap 32's starved edge, so the loop settled 30 to 58 ps off.
+     - high
+     - Both detector inputs come from identical starved cells with identical loads (cell 0' gives refd, cell 33 gives
+       fbk).
+     - tdc.phase_error_ps at every corner.
+   * - 5
+     - Tap 32 alone drove the detector and the search flop, so the last bin widened by 0.17 to 0.33 LSB.
+     - medium
+     - fbk and the search's last input come from cell 33, so tap 32 is loaded like every tap.
+     - model.dnl_lsb and model.mid_tap_error_lsb, not built yet.
+   * - 6
+     - The error was taken against the continuous delay over T/32 while the decoder gives a floor, so a perfect
+       converter erred by 0 to -1 LSB.
+     - high
+     - The error is the code plus one half, less the known delay in LSB, read circularly.
+     - tdc.max_error_lsb; the decoder tests of lector.measure.
+   * - 7
+     - A firing StrongARM draws 2 to 3 fC from its tap, a 70 to 100 mV dip that moves the edge by 20 to 30 ps.
+     - medium
+     - At most 10 ps of edge shift per firing, met inside the register.
+     - The hit register's block bench prints the edge shift; tdc hits on both edges.
+   * - 8
+     - A phase error taken from tap 32 to the next tap 0 jumps by a period when tap 32 is late.
+     - medium
+     - The wrap-around bin less the mean bin, signed and folded to half a period, averaged over 8 cycles.
+     - tdc.phase_error_ps; the late-edge test of lector.measure.
+   * - 9
+     - A longer reference period is an impulse, so counting the long cycle gave -g and the wrapped error gave ratios
+       near 31.
+     - medium
+     - The ratio of the error changes in the second and first cycles after the long period, each against the error
+       before the kick.
+     - tdc.kick_ratio; the first-order sequence test of lector.measure.
+   * - 10
+     - After lock the search stopped its clock, so a fall of en never passed its synchronizer.
+     - medium
+     - en clears the search asynchronously, synchronizer and clock gate included, and is released synchronously.
+     - tdc ends with en falling and prints release_errors (a row of the project's own). The logic bench with en
+       toggled in every phase is not built yet.
+   * - 11
+     - Seven whole-circuit runs of 25 minutes or more and seventeen model runs exceed the CI budget.
+     - high
+     - One whole-circuit bench per corner gives every transistor figure, CPU time is measured first, and a two-phase
+       bench is the fallback.
+     - The fallback is built (see the tdc bench in the datasheet); each run prints cpu_minutes.
+   * - 12
+     - The PMOS bias node carried 68 long PMOS gates from a 20 uA diode, a 70 ns pole inside the loop.
+     - high
+     - Short PMOS starve devices gated by vp from the replica, whose pole is at most T/2.
+     - tdc.kick_ratio and tdc.phase_error_ps at every corner.
+   * - 13
+     - The loop gain left out the NMOS starve gates on vctrl, so g fell to about 0.11.
+     - medium
+     - C counts the starve gates and wiring, and g lies between 0.25 and 0.6.
+     - tdc.flag_time_ns, tdc.phase_error_ps and tdc.kick_ratio at every corner.
+   * - 14
+     - With cell 0' fed from the line input, a trial's input is one step, so refd had no next edge to sample on.
+     - high
+     - Cell 0' is fed through a dummy of the input mux that always passes refo.
+     - tdc.delay_mid_periods. The logic bench trials are not built yet.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Code 0 starts when tap 32 rises, about one receiver and mux delay after the reference pin's edge, and the hit
+       reaches the bank after the hit driver's delay. A hit shortly after a reference edge decodes as 31 while a
+       counter on the reference already reads the new cycle, so the timestamp is one period late for a few percent
+       of hits, and no row sees it because codes are read circularly.
+     - high
+     - The chip latches its cycle count on both reference edges. The datasheet states code 0's offset from the
+       reference pin and the hit driver's delay at each corner, and from them the phase of each code. A hit whose
+       phase lies in the middle half of the period takes the count latched on the rising edge, and any other takes
+       the count latched on the falling edge.
+     - tdc prints code0_offset_ps and the hit clock delays, and coarse_errors (a row of the project's own, coarse_select)
+       over hits that include a cluster across the wrap.

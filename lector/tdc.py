@@ -1,0 +1,347 @@
+"""The tdc bench: python3 -m lector.tdc [--corner tt] [--folder DIR]
+
+A whole-macro run from the supply ramp takes far longer than the CPU budget allows, so the bench runs in three
+decks. The hit clock deck times hitdrv into both banks. The lock deck runs the core (receiver, line, detector,
+pump and the search logic) from a supply ramp through enable, the search and the flag. The conversion deck then
+runs the whole macro from that control voltage and code, with the search held locked by its co-simulation wrapper
+until en falls, and takes the idle power, twenty hits on both edges, the reference kick and the release.
+
+Under signoff the corner, header and cells come from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST.
+"""
+
+import argparse
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .measure import MeasureError
+
+PERIOD = 10e-9
+LSB = PERIOD / measure.TAPS
+EDGE = 150e-12
+KICK = 312.5e-12
+HITS = 20
+GAP = 2.3e-9
+READ_AFTER = 2.0e-9
+NEAR_TAP = 5e-12
+IDLE_CYCLES = 8
+SEED = 20261221
+
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEAVES = ["refin", "dline", "pfd", "chargepump", "hitdrv", "hitreg"]
+LOCK_PINS = ["ref", "en", "lock", "refd", "fbk", "run", "hold", "bank0", "bank1", "bank2"]
+HIT_PINS = ["ref", "hit", "en", "lock", "hclk_r", "hclk_f", "tap1", "tap32", "hold", "vctrl", "supply"]
+TAP_NAMES = [f"tap{k}" for k in range(1, measure.TAPS + 1)]
+
+
+class Bench:
+    def __init__(self, corner_name, folder):
+        self.point = spice.corner(corner_name)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", self.point.vdd))
+        self.folder = Path(folder).resolve()
+        self.figures = {}
+        self.notes = []
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        self.header = Path(header).read_text() if header else spice.header(self.point)
+        if netlist:
+            self.cells = Path(netlist).read_text()
+        else:
+            parts = [f".include {spice.ROOT / 'circuit' / (name + '.sp')}" for name in LEAVES]
+            self.cells = "\n".join(parts + [f".include {spice.pdk_root() / KIT_CELLS}"]) + "\n"
+
+    def figure(self, name, value, digits=4):
+        self.figures[name] = value
+        print(f"{name} = {value:.{digits}g}", flush=True)
+
+    def note(self, text):
+        self.notes.append(text)
+        print(f"note: {text}", file=sys.stderr, flush=True)
+
+    def prepare(self, name, deck, parameters, extra=""):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(self.header)
+        (folder / "cells.spice").write_text(self.cells)
+        shutil.copy(spice.ROOT / "circuit" / "lector.sp", folder / "lector.spice")
+        lines = [f".param {key}={value:.6g}" for key, value in parameters.items()]
+        # the analysis runs from the deck's .control block, which reads no .param
+        lines += [".control"] + [f"set {key} = {value:.6g}" for key, value in parameters.items() if key.startswith("t_")] + [".endc"]
+        (folder / "stimulus.spice").write_text("\n".join(lines) + "\n" + extra)
+        for vvp in ("search.vvp", "search_locked.vvp"):
+            built = spice.ROOT / "build" / "rtl" / vvp
+            if not built.exists():
+                raise spice.SpiceError(f"{built} is missing: run make first")
+            link = folder / vvp
+            link.unlink(missing_ok=True)
+            link.symlink_to(built)
+        text = (spice.ROOT / "benches" / deck).read_text().replace("$ROOT", str(spice.ROOT))
+        (folder / deck).write_text(text)
+        return folder / deck
+
+    # hit clock
+
+    def hit_clock(self):
+        deck = self.prepare("hitclock", "tdc_hitclock.sp", {"t_edge": EDGE})
+        text = spice.run(deck, deck.parent, minutes=20)
+        found = {}
+        for line in text.split("\n"):
+            words = line.split()
+            if len(words) >= 3 and words[1] == "=" and words[0] in ("hit_rise", "hit_fall"):
+                found[words[0]] = float(words[2])
+        if len(found) != 2:
+            raise MeasureError("the hit clock deck did not give both edges")
+        self.figure("hit_delay_rise_ps", found["hit_rise"] * 1e12)
+        self.figure("hit_delay_fall_ps", found["hit_fall"] * 1e12)
+        return found["hit_rise"], found["hit_fall"]
+
+    # lock phase
+
+    def lock(self):
+        parameters = {"t_ramp": 20e-9, "t_ref": 1e-9, "t_edge": EDGE, "period": PERIOD, "t_en": 40e-9,
+                      "t_step": 10e-12, "t_stop": 1040e-9, "t_max": 50e-12}
+        deck = self.prepare("lock", "tdc_lock.sp", parameters)
+        spice.run(deck, deck.parent, minutes=40)
+        folder = deck.parent
+        pins = measure.read_wrdata(folder / "lock_pins.txt", LOCK_PINS)
+        analog = measure.read_wrdata(folder / "lock_analog.txt", ["vctrl", "mid", "supply"])
+        taps = measure.read_wrdata(folder / "lock_taps.txt", TAP_NAMES)
+        half = self.vdd / 2
+        time = pins["time"]
+
+        def edges(values, edge, series=pins):
+            return list(measure.crossings(series["time"], values, half, edge))
+
+        result = {}
+        en_rise = edges(pins["en"], +1)[0]
+        ref_rises = edges(pins["ref"], +1)
+        lock_rises = edges(pins["lock"], +1)
+        if lock_rises:
+            result["flag"] = lock_rises[0]
+            self.figure("flag_time_ns", (lock_rises[0] - en_rise) * 1e9)
+        else:
+            self.note("lock never rose in the lock phase")
+
+        # precharge residual at the start of the first trial
+        try:
+            trial = edges(pins["bank2"], +1)[0]
+            residual = np.interp(trial, analog["time"], analog["vctrl"] - analog["mid"])
+            self.figure("precharge_residual_mv", residual * 1e3)
+        except (IndexError, MeasureError) as error:
+            self.note(f"precharge residual not measured: {error}")
+
+        # line delay at the mid tap, in the run phase with hold still on
+        try:
+            release = edges(pins["hold"], -1)[0]
+            fill = measure.last_before(edges(pins["run"], +1), release)
+            launch_edge = measure.first_after(ref_rises, fill)
+            refd = measure.first_after(edges(pins["refd"], +1), launch_edge)
+            fbk = measure.first_after(edges(pins["fbk"], +1), fill)
+            self.figure("delay_mid_periods", (fbk - refd) / PERIOD)
+        except (IndexError, MeasureError) as error:
+            self.note(f"delay at the mid tap not measured: {error}")
+
+        # code, phase error and control voltage at the flag
+        at = result.get("flag", time[-1] - (IDLE_CYCLES + 2) * PERIOD)
+        code = sum(int(np.interp(at, time, pins[f"bank{bit}"]) > half) << bit for bit in range(3))
+        self.figure("code", code)
+        tap1 = edges(taps["tap1"], +1, taps)
+        tap32 = edges(taps["tap32"], +1, taps)
+        try:
+            errors = measure.phase_errors(tap1, tap32, at, IDLE_CYCLES)
+            self.figure("phase_error_ps", abs(float(np.mean(errors))) * 1e12)
+            self.figure("phase_error_signed_ps", float(np.mean(errors)) * 1e12)
+        except MeasureError as error:
+            self.note(f"phase error not measured: {error}")
+        window = (analog["time"] >= at) & (analog["time"] <= at + IDLE_CYCLES * PERIOD)
+        if "flag" in result and np.any(window):
+            self.figure("vctrl_v", float(np.mean(analog["vctrl"][window])))
+        result["vctrl"] = float(np.interp(at, analog["time"], analog["vctrl"]))
+        result["code"] = code
+
+        # each tap's rise after the reference pin's rise, over the last waves
+        offsets = []
+        for name in TAP_NAMES:
+            rises = edges(taps[name], +1, taps)[-5:-1]
+            offsets.append(float(np.mean([(rise - measure.last_before(ref_rises, rise)) % PERIOD for rise in rises])))
+        result["offsets"] = offsets
+        self.figure("code0_offset_ps", offsets[-1] * 1e12)
+        return result
+
+    # conversion phase
+
+    def plan(self, offsets, delays, start, ref_edges):
+        """Hit pin edges: clusters within 12 ps of four tap crossings (the wrap among them), the rest spread over
+        the codes; rising and falling edges alternate at least GAP apart."""
+        rng = np.random.default_rng(SEED)
+        position = [offsets[-1] - PERIOD] + offsets
+
+        def at(x):
+            whole = int(np.floor(x)) % measure.TAPS
+            return position[whole] + (x - np.floor(x)) * (position[whole + 1] - position[whole])
+
+        shifts = np.array([-12, -6, 0, 6, 12]) * 1e-12
+        wanted = {+1: [at(8) + s for s in shifts] + [at(0) + s for s in shifts],
+                  -1: [at(16) + s for s in shifts] + [at(24) + s for s in shifts]}
+        for edge, first in ((+1, 1), (-1, 2)):
+            codes = np.arange(first, measure.TAPS, 3)[:HITS // 2]
+            wanted[edge] += [at(code + rng.uniform(0.1, 0.9)) for code in codes]
+        schedule, now, edge = [], start, +1
+        delay = {+1: delays[0], -1: delays[1]}
+        while wanted[+1] or wanted[-1]:
+            best = None
+            for index, phase in enumerate(wanted[edge]):
+                times = [ref + phase - delay[edge] for ref in ref_edges]
+                later = [time for time in times if time >= now + GAP]
+                if later and (best is None or later[0] < best[0]):
+                    best = (later[0], index)
+            if best is None:
+                raise MeasureError("the reference edges end before the hits are placed")
+            schedule.append((best[0], edge))
+            wanted[edge].pop(best[1])
+            now, edge = best[0], -edge
+        return schedule
+
+    def conversion(self, locked, delays):
+        t_ramp, t_ref = 10e-9, 1e-9
+        t_idle = 125e-9
+        t_kick = 210e-9 + t_ref
+        t_hits = 265e-9
+        ref_edges = [t_ref + n * PERIOD + (KICK if t_ref + n * PERIOD > t_kick else 0) for n in range(70)]
+        schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
+        t_en_fall = schedule[-1][0] + 12e-9
+        t_stop = t_en_fall + 25e-9
+
+        ref_points = [(0, 0)]
+        for rise in ref_edges:
+            if rise > t_stop:
+                break
+            ref_points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (rise + PERIOD / 2 - EDGE / 2, 1), (rise + PERIOD / 2 + EDGE / 2, 0)]
+        hit_points = [(0, 0)]
+        for time, edge in schedule:
+            before, after = (0, 1) if edge > 0 else (1, 0)
+            hit_points += [(time - EDGE / 2, before), (time + EDGE / 2, after)]
+        en_points = [(0, 0), (t_ramp, 0), (t_ramp + EDGE, 1), (t_en_fall - EDGE / 2, 1), (t_en_fall + EDGE / 2, 0)]
+
+        def pwl(name, points):
+            body = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+            return f"{name} 0 pwl({body})\n"
+
+        extra = pwl("vref_pin ref_src", ref_points) + pwl("vhit_pin hit_src", hit_points) + pwl("ven_pin en_src", en_points)
+        extra += f'.model search_logic d_cosim simulation="ivlng" sim_args=["./search_locked.vvp", "+code={locked["code"]}"] delay=1p\n'
+        parameters = {"t_ramp": t_ramp, "t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12, "vctrl_start": locked["vctrl"],
+                      "code": locked["code"]}
+        deck = self.prepare("hits", "tdc_hits.sp", parameters, extra)
+        spice.run(deck, deck.parent, minutes=60)
+        folder = deck.parent
+        pins = measure.read_wrdata(folder / "hits_pins.txt", HIT_PINS)
+        taps = measure.read_wrdata(folder / "hits_taps.txt", TAP_NAMES)
+        snaps = measure.read_wrdata(folder / "hits_snap.txt", [f"snap_r{k}" for k in range(32)] + [f"snap_f{k}" for k in range(32)])
+        half = self.vdd / 2
+
+        def edges(series, name, edge):
+            return list(measure.crossings(series["time"], series[name], half, edge))
+
+        tap_rises = {name: edges(taps, name, +1) for name in TAP_NAMES}
+        tap1, tap32 = tap_rises["tap1"], tap_rises["tap32"]
+        supply = -pins["supply"]
+
+        # idle window: phase error and power
+        errors = measure.phase_errors(tap1, tap32, t_idle, IDLE_CYCLES)
+        self.figure("phase_error_conversion_ps", float(np.mean(errors)) * 1e12)
+        idle = measure.mean_power(pins["time"], supply, self.vdd, t_idle, t_idle + IDLE_CYCLES * PERIOD)
+        self.figure("idle_power_uw", idle * 1e6)
+
+        # kick
+        waves = measure.phase_errors(tap1, tap32, t_kick - 1.5 * PERIOD, 5)
+        self.figure("kick_ratio", measure.kick_ratio(waves, 1))
+
+        # hits
+        results, near, bubbles = [], 0, 0
+        all_tap_rises = np.sort(np.concatenate([np.array(times) for times in tap_rises.values()]))
+        for bank, clock, edge in (("r", "hclk_r", +1), ("f", "hclk_f", -1)):
+            clocks = [time for time in edges(pins, clock, +1) if time > t_hits]
+            planned = [time for time, kind in schedule if kind == edge]
+            if len(clocks) != len(planned):
+                raise MeasureError(f"{len(planned)} hit edges were sent to bank {bank} and it clocked {len(clocks)} times")
+            for when in clocks:
+                bits = [int(np.interp(when + READ_AFTER, snaps["time"], snaps[f"snap_{bank}{k}"]) > half) for k in range(32)]
+                code, transitions = measure.decode(bits)
+                bubbles += transitions != 2
+                known = when - measure.last_before(tap32, when)
+                error = measure.hit_error(code, known, PERIOD)
+                results.append((bank, when, code, known, error))
+                near += float(np.min(np.abs(all_tap_rises - when))) <= NEAR_TAP
+                shown = "bubble" if error is None else f"{error:+.3f}"
+                print(f"hit {bank} at {when * 1e9:9.4f} ns: snapshot {''.join(map(str, bits))} code {code} "
+                      f"known {known / LSB:7.3f} LSB error {shown}", flush=True)
+        self.figure("bubbles", bubbles)
+        self.figure("near_tap_hits", near)
+        valid = [error for *_, error in results if error is not None]
+        if len(valid) == len(results):
+            self.figure("max_error_lsb", measure.worst(valid)[0])
+        else:
+            self.note(f"{len(results) - len(valid)} snapshots did not decode, so max_error_lsb is not given")
+
+        # coarse count: the chip's counters latch on both reference edges and the fine code picks the stable one
+        ref_rises, ref_falls = edges(pins, "ref", +1), edges(pins, "ref", -1)
+        hit_edges = {+1: edges(pins, "hit", +1), -1: edges(pins, "hit", -1)}
+        delays_by_bank = {"r": delays[0], "f": delays[1]}
+        coarse_errors = 0
+        for bank, when, code, known, error in results:
+            if code is None:
+                continue
+            pin = measure.last_before(hit_edges[+1 if bank == "r" else -1], when)
+            offset = locked["offsets"][-1] - delays_by_bank[bank]
+            phase = offset + (code + 0.5) * LSB
+            rises = sum(time <= pin for time in ref_rises)
+            falls = sum(time <= pin for time in ref_falls)
+            if PERIOD / 4 <= phase % PERIOD < 3 * PERIOD / 4:
+                cycle = rises - 1 - int(np.floor(phase / PERIOD))
+            else:
+                cycle = falls - 1 - int(np.floor((phase - PERIOD / 2) / PERIOD))
+            stamp = ref_rises[cycle] + phase if 0 <= cycle < len(ref_rises) else float("inf")
+            coarse_errors += abs(stamp - pin) > PERIOD / 4
+        self.figure("coarse_errors", coarse_errors)
+
+        # power with hits at 2 MHz
+        first, last = schedule[0][0] - 1e-9, schedule[-1][0] + 3e-9
+        energy = measure.window_energy(pins["time"], supply, self.vdd, first, last) - idle * (last - first)
+        self.figure("hit_energy_pj", energy / HITS * 1e12)
+        self.figure("power_uw", measure.hit_power(idle, [energy / HITS]) * 1e6)
+
+        # release
+        lock_falls = [time for time in edges(pins, "lock", -1) if time > t_en_fall]
+        hold_rises = [time for time in edges(pins, "hold", +1) if time > t_en_fall]
+        self.figure("release_errors", int(not lock_falls) + int(not hold_rises))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lector.tdc")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    folder = args.folder or spice.ROOT / "build" / "runs" / f"tdc.{args.corner}"
+    bench = Bench(args.corner, folder)
+    start = os.times()
+    status = 0
+    try:
+        delays = bench.hit_clock()
+        locked = bench.lock()
+        bench.conversion(locked, delays)
+    except (spice.SpiceError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        status = 1
+    end = os.times()
+    cpu = end.children_user + end.children_system - start.children_user - start.children_system
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print("note: power_uw leaves out the search logic, which draws no current in ngspice and has no flow power report yet")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
