@@ -18,11 +18,12 @@ xsin sidein clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; resets the side node too, 
 xsref sideref clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matches xsin
 
 * late clock
-* With vref at vdd/2 the pair carries only about 11 uA, too little to drive the latch. About 200 ps after the edge
-* (300 ps at slow_cold) late grounds both side nodes so that the latch regenerates on its own current.
+* With vref at vdd/2 the pair carries only about 11 uA, too little to drive the latch, so late grounds both side
+* nodes and the latch regenerates on its own current. The register samples its tap about 80 ps after clk at tt
+* (178 ps with a 200 ps late), and that delay adds straight to every hit's decode error, so late is kept short.
 xlatep1 late_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; fast reset of late when clk falls, so precharge and bypass barely overlap
-xlaten1 late_b clk vss vss sg13_lv_nmos w=0.15u l=0.25u ; weak and long, sets most of the delay (gmid_nmos_tt, l 0.25)
-xlatep2 late late_b vdd vdd sg13_lv_pmos w=0.15u l=0.25u ; weak and long, the rest of the delay (gmid_pmos_tt, l 0.25)
+xlaten1 late_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; short delay: the pair integrates only until late, so late sets the sampling instant
+xlatep2 late late_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the nmos, as the kit inverter ratio
 xlaten2 late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; fast fall of late
 xbin sidein late vss vss sg13_lv_nmos w=0.5u l=0.13u ; grounds the side node within about 50 ps (gmid_nmos_tt, l 0.13, vgs 1.2)
 xbref sideref late vss vss sg13_lv_nmos w=0.5u l=0.13u ; matches xbin
