@@ -107,6 +107,6 @@ xreg_f31 vdd 0 hclk_f tap31 vref snap_f30 hitreg
 xreg_r32 vdd 0 hclk_r tap32 vref snap_r31 hitreg
 xreg_f32 vdd 0 hclk_f tap32 vref snap_f31 hitreg
 
-.meas tran hit_rise trig v(hit) val={vdd/2} rise=1 targ v(hclk_r) val={vdd/2} rise=1
-.meas tran hit_fall trig v(hit) val={vdd/2} fall=1 targ v(hclk_f) val={vdd/2} rise=1
+.meas tran hit_rise trig v(hit) val={vdd/2} rise=1 td=2n targ v(hclk_r) val={vdd/2} rise=1 td=2n
+.meas tran hit_fall trig v(hit) val={vdd/2} fall=1 td=6n targ v(hclk_f) val={vdd/2} rise=1 td=6n
 .end

@@ -1,14 +1,16 @@
-Lector tdc bench, conversion phase: the whole macro from the locked control and code, twenty hits, a kick, en falling
+Lector tdc bench, conversion phase: the whole macro from the locked control and code, twenty hits, en falling
 .include header.spice
 .include cells.spice
 .include lector.spice
 .include stimulus.spice
 * stimulus.spice also holds the search_logic model, which carries the locked code
 .option method=gear
-.ic v(xdut.xcore.vctrl)={vctrl_start}
+.ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.vref)={vref_start}
+* The run continues the lock phase, so it starts from an operating point at full supply with vctrl and vref held at
+* the lock phase's values. From a supply ramp, the pump's steering gates would drain vctrl while the supply is low.
 
 * pins; the reference, hit and en waveforms come from stimulus.spice
-vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
+vsupply vdd 0 {vdd}
 rref_pin ref_src ref 50
 rhit_pin hit_src hit 50
 ren_pin en_src en 50

@@ -6,9 +6,8 @@ Lector tdc bench, lock phase: the core from a supply ramp through the search to 
 .model search_logic d_cosim simulation="ivlng" sim_args=["./search.vvp"] delay=1p
 .option method=gear
 
-* pins
+* pins; the reference waveform, with its one long period, comes from stimulus.spice
 vsupply vdd 0 pwl(0 0 {t_ramp} {vdd})
-vref_pin ref_src 0 pulse(0 {vdd} {t_ref} {t_edge} {t_edge} {period/2-t_edge} {period})
 rref_pin ref_src ref 50
 ven_pin en_src 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd})
 ren_pin en_src en 50
@@ -55,10 +54,10 @@ xregs31 tap31 register_inputs
 xregs32 tap32 register_inputs
 
 .control
-save v(ref) v(en) v(lock) v(xdut.refd) v(xdut.fbk) v(xdut.vctrl) v(xdut.run) v(xdut.hold) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2) v(xdut.xpump.mid) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31) v(tap32) i(vsupply)
+save v(vref) v(ref) v(en) v(lock) v(xdut.refd) v(xdut.fbk) v(xdut.vctrl) v(xdut.run) v(xdut.hold) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2) v(xdut.xpump.mid) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31) v(tap32) i(vsupply)
 tran $t_step $t_stop 0 $t_max
 wrdata lock_pins.txt v(ref) v(en) v(lock) v(xdut.refd) v(xdut.fbk) v(xdut.run) v(xdut.hold) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2)
-wrdata lock_analog.txt v(xdut.vctrl) v(xdut.xpump.mid) i(vsupply)
+wrdata lock_analog.txt v(xdut.vctrl) v(xdut.xpump.mid) i(vsupply) v(vref)
 wrdata lock_taps.txt v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31) v(tap32)
 .endc
 .end

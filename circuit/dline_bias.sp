@@ -1,10 +1,11 @@
 .subckt dline_bias vdd vss vctrl vp vref
 
 * replica of one starve pair
-xrn vp vctrl vss vss sg13_lv_nmos w=2u l=1u $ a third of a foot device, 39 uA (gmid_nmos_tt, l 1.0, vgs 0.6: 19.55 uA/um)
-xrp vp vp vdd vdd sg13_lv_pmos w=2u l=0.13u $ |vgs| 0.65 V at 39 uA (gmid_pmos_tt, l 0.13, vgs 0.65: 19.45 uA/um)
+xrn vp vctrl vss vss sg13_lv_nmos w=4u l=1u $ two thirds of a foot device, 78 uA (gmid_nmos_tt, l 1.0, vgs 0.6: 19.55 uA/um)
+xrp vp vp vdd vdd sg13_lv_pmos w=4u l=0.13u $ |vgs| 0.65 V at 78 uA (gmid_pmos_tt, l 0.13, vgs 0.65: 19.45 uA/um)
 
-* The vp pole is 2.8 ns at tt and 4.0 ns at slow_cold against 5 ns, so xrn may not shrink much to save power.
+* The vp pole lags half of every cell's delay behind vctrl. At 4 ns (slow_cold) with half this replica, the second
+* cycle after a reference kick moved as much as the first, so the replica is doubled to bring the pole near 2 ns.
 
 * self-biased small copy of the cell inverter
 xvh top vp vdd vdd sg13_lv_pmos w=1.4u l=0.13u $ a sixth of a head device

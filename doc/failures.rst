@@ -31,6 +31,50 @@ Precharge against divider power
    Divider legs of 50 kohm keep the divider within its 15 uW after release but give a precharge time constant near
    70 ns, over the 40 ns allowed. Two 10 kohm legs are switched in only while hold is high.
 
+Loop gain too low
+   With a 20 uA pump the kick ratio at tt came out at 1.08 (row maximum 0.9) and at 0.94 with 60 uA. The line's delay
+   gain at lock is only 13 to 25 ns/V, because the wide starve devices leave most of each cell's delay to the core
+   devices and bank loads, and the starve gates put 4.9 pF on vctrl. The pump current was raised to 150 uA, which
+   gave a kick ratio of 0.67 in the lock deck at tt, at a cost of about 130 uW. A cell with narrower starve devices,
+   higher delay gain and less gate capacitance is the better fix.
+
+Delay line
+----------
+
+Rise and fall pulled apart on long loads
+   With the PMOS heads at the same ratio as the NMOS feet, the short heads gave about 20% less current in the cell than
+   in the replica diode. Rise and fall then differed by 20% at code 7, and the line dropped pulses at tt. The heads
+   are now 1.4 times wider than that ratio, which brings rise and fall within 3% at tt (13% at slow_cold, code 7).
+
+Bank step not following the capacitor
+   About 20 ps per cell of each code step came from the switch itself, so the unit cap_cmim was cut to 1.8 um.
+
+Operating point stalled at slow_cold
+   The bank's load nodes float while their switches are off, and the block bench's operating point stalled. The block
+   bench sets rshunt. The tdc bench starts from a supply ramp and is not affected.
+
+Slow vref start-up
+   The self-biased replica that gives vref took more than 350 ns to settle at slow_cold. It was made stronger once,
+   and the registers first use vref over 500 ns after the supply ramp.
+
+Hit registers and hit driver
+----------------------------
+
+Plain StrongARM too slow and state dependent
+   A plain StrongARM with vref at vdd/2 took about 1 ns to resolve 1 mV at tt, and its NAND latch loaded the two
+   outputs differently with the stored state, so +1 mV and -1 mV both read 0. A delayed internal clock now grounds
+   both side nodes, the outputs go through inverters, and the latch is a NOR latch.
+
+Decode errors past 1 LSB from the register's aperture
+   In the first whole-macro run every hit erred on the positive side, by up to 1.06 LSB, because the register sampled
+   its tap about 180 ps (0.57 LSB) after its clock, while the known delay is taken at the clock. The pair integrates
+   until the internal late clock grounds the side nodes, and late came 200 ps after clk. With a faster late the
+   aperture is about 80 ps at tt, and 1 mV still resolves in 1.31 ns at slow_cold.
+
+Spines 63 ps apart
+   The complement branch's transmission gate was wired with gate and source swapped. With the kit's pin order
+   (d g s b) the spines differ by under 2 ps.
+
 Benches and co-simulation
 -------------------------
 

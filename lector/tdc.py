@@ -2,9 +2,11 @@
 
 A whole-macro run from the supply ramp takes far longer than the CPU budget allows, so the bench runs in three
 decks. The hit clock deck times hitdrv into both banks. The lock deck runs the core (receiver, line, detector,
-pump and the search logic) from a supply ramp through enable, the search and the flag. The conversion deck then
-runs the whole macro from that control voltage and code, with the search held locked by its co-simulation wrapper
-until en falls, and takes the idle power, twenty hits on both edges, the reference kick and the release.
+pump and the search logic, with the registers' input devices on every tap) from a supply ramp through enable, the
+search, the flag and the reference kick. The conversion deck then runs the whole macro from that control voltage and
+code, with the search held locked by its co-simulation wrapper until en falls, and takes the idle power, twenty hits
+on both edges and the release. It starts from an operating point at full supply with vctrl and vref at the lock
+phase's values, since a supply ramp would drain vctrl through the pump's steering gates.
 
 Under signoff the corner, header and cells come from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST.
 """
@@ -45,6 +47,7 @@ class Bench:
         self.folder = Path(folder).resolve()
         self.figures = {}
         self.notes = []
+        self.reuse = False
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         self.header = Path(header).read_text() if header else spice.header(self.point)
@@ -61,6 +64,16 @@ class Bench:
     def note(self, text):
         self.notes.append(text)
         print(f"note: {text}", file=sys.stderr, flush=True)
+
+    def simulate(self, deck, minutes):
+        """Run a deck, or with --reuse take the waveforms a finished run of it left."""
+        done = deck.parent / "finished"
+        if self.reuse and done.exists():
+            return
+        done.unlink(missing_ok=True)
+        text = spice.run(deck, deck.parent, minutes)
+        done.write_text("")
+        return text
 
     def prepare(self, name, deck, parameters, extra=""):
         folder = self.folder / name
@@ -83,13 +96,24 @@ class Bench:
         (folder / deck).write_text(text)
         return folder / deck
 
+    def reference(self, first, stop, kick):
+        """Rising edges of the reference pin from first, one period KICK longer after the edge at kick, and the PWL."""
+        edges, time = [], first
+        while time < stop:
+            edges.append(time)
+            time += PERIOD + (KICK if abs(time - kick) < PERIOD / 4 else 0)
+        points = [(0, 0)]
+        for rise in edges:
+            points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (rise + PERIOD / 2 - EDGE / 2, 1), (rise + PERIOD / 2 + EDGE / 2, 0)]
+        return edges, pwl("vref_pin ref_src", points)
+
     # hit clock
 
     def hit_clock(self):
         deck = self.prepare("hitclock", "tdc_hitclock.sp", {"t_edge": EDGE})
-        text = spice.run(deck, deck.parent, minutes=20)
+        self.simulate(deck, minutes=20)
         found = {}
-        for line in text.split("\n"):
+        for line in (deck.parent / "tdc_hitclock.log").read_text(errors="replace").split("\n"):
             words = line.split()
             if len(words) >= 3 and words[1] == "=" and words[0] in ("hit_rise", "hit_fall"):
                 found[words[0]] = float(words[2])
@@ -102,13 +126,16 @@ class Bench:
     # lock phase
 
     def lock(self):
-        parameters = {"t_ramp": 20e-9, "t_ref": 1e-9, "t_edge": EDGE, "period": PERIOD, "t_en": 40e-9,
-                      "t_step": 10e-12, "t_stop": 1040e-9, "t_max": 50e-12}
-        deck = self.prepare("lock", "tdc_lock.sp", parameters)
-        spice.run(deck, deck.parent, minutes=40)
+        t_en, t_stop = 40e-9, 1040e-9
+        t_kick = 1e-9 + 98 * PERIOD
+        ref_edges, source = self.reference(1e-9, t_stop + PERIOD, t_kick)
+        parameters = {"t_ramp": 20e-9, "t_edge": EDGE, "period": PERIOD, "t_en": t_en,
+                      "t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12}
+        deck = self.prepare("lock", "tdc_lock.sp", parameters, source)
+        self.simulate(deck, minutes=40)
         folder = deck.parent
         pins = measure.read_wrdata(folder / "lock_pins.txt", LOCK_PINS)
-        analog = measure.read_wrdata(folder / "lock_analog.txt", ["vctrl", "mid", "supply"])
+        analog = measure.read_wrdata(folder / "lock_analog.txt", ["vctrl", "mid", "supply", "vref"])
         taps = measure.read_wrdata(folder / "lock_taps.txt", TAP_NAMES)
         half = self.vdd / 2
         time = pins["time"]
@@ -161,7 +188,17 @@ class Bench:
         if "flag" in result and np.any(window):
             self.figure("vctrl_v", float(np.mean(analog["vctrl"][window])))
         result["vctrl"] = float(np.interp(at, analog["time"], analog["vctrl"]))
+        result["vref"] = float(np.interp(at, analog["time"], analog["vref"]))
         result["code"] = code
+
+        # one period made longer, after the flag's eight cycles
+        try:
+            if "flag" in result and result["flag"] + (IDLE_CYCLES + 1) * PERIOD > t_kick:
+                raise MeasureError("the flag came too late for the kick")
+            waves = measure.phase_errors(tap1, tap32, t_kick - 1.5 * PERIOD, 5)
+            self.figure("kick_ratio", measure.kick_ratio(waves, 1))
+        except MeasureError as error:
+            self.note(f"kick ratio not measured: {error}")
 
         # each tap's rise after the reference pin's rise, over the last waves
         offsets = []
@@ -207,36 +244,24 @@ class Bench:
         return schedule
 
     def conversion(self, locked, delays):
-        t_ramp, t_ref = 10e-9, 1e-9
-        t_idle = 125e-9
-        t_kick = 210e-9 + t_ref
-        t_hits = 265e-9
-        ref_edges = [t_ref + n * PERIOD + (KICK if t_ref + n * PERIOD > t_kick else 0) for n in range(70)]
+        t_idle, t_hits = 60e-9, 143e-9
+        ref_edges, _ = self.reference(1e-9, 500e-9, -1)
         schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
         t_en_fall = schedule[-1][0] + 12e-9
         t_stop = t_en_fall + 25e-9
-
-        ref_points = [(0, 0)]
-        for rise in ref_edges:
-            if rise > t_stop:
-                break
-            ref_points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (rise + PERIOD / 2 - EDGE / 2, 1), (rise + PERIOD / 2 + EDGE / 2, 0)]
+        ref_edges, source = self.reference(1e-9, t_stop + PERIOD, -1)
         hit_points = [(0, 0)]
         for time, edge in schedule:
             before, after = (0, 1) if edge > 0 else (1, 0)
             hit_points += [(time - EDGE / 2, before), (time + EDGE / 2, after)]
-        en_points = [(0, 0), (t_ramp, 0), (t_ramp + EDGE, 1), (t_en_fall - EDGE / 2, 1), (t_en_fall + EDGE / 2, 0)]
+        en_points = [(0, 0), (2e-9, 0), (2e-9 + EDGE, 1), (t_en_fall - EDGE / 2, 1), (t_en_fall + EDGE / 2, 0)]
 
-        def pwl(name, points):
-            body = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
-            return f"{name} 0 pwl({body})\n"
-
-        extra = pwl("vref_pin ref_src", ref_points) + pwl("vhit_pin hit_src", hit_points) + pwl("ven_pin en_src", en_points)
+        extra = source + pwl("vhit_pin hit_src", hit_points) + pwl("ven_pin en_src", en_points)
         extra += f'.model search_logic d_cosim simulation="ivlng" sim_args=["./search_locked.vvp", "+code={locked["code"]}"] delay=1p\n'
-        parameters = {"t_ramp": t_ramp, "t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12, "vctrl_start": locked["vctrl"],
+        parameters = {"t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12, "vctrl_start": locked["vctrl"], "vref_start": locked["vref"],
                       "code": locked["code"]}
         deck = self.prepare("hits", "tdc_hits.sp", parameters, extra)
-        spice.run(deck, deck.parent, minutes=60)
+        self.simulate(deck, minutes=60)
         folder = deck.parent
         pins = measure.read_wrdata(folder / "hits_pins.txt", HIT_PINS)
         taps = measure.read_wrdata(folder / "hits_taps.txt", TAP_NAMES)
@@ -255,10 +280,6 @@ class Bench:
         self.figure("phase_error_conversion_ps", float(np.mean(errors)) * 1e12)
         idle = measure.mean_power(pins["time"], supply, self.vdd, t_idle, t_idle + IDLE_CYCLES * PERIOD)
         self.figure("idle_power_uw", idle * 1e6)
-
-        # kick
-        waves = measure.phase_errors(tap1, tap32, t_kick - 1.5 * PERIOD, 5)
-        self.figure("kick_ratio", measure.kick_ratio(waves, 1))
 
         # hits
         results, near, bubbles = [], 0, 0
@@ -320,13 +341,20 @@ class Bench:
         self.figure("release_errors", int(not lock_falls) + int(not hold_rises))
 
 
+def pwl(name, points):
+    body = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+    return f"{name} 0 pwl({body})\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lector.tdc")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--reuse", action="store_true", help="measure again the waveforms of finished decks")
     args = parser.parse_args(argv)
     folder = args.folder or spice.ROOT / "build" / "runs" / f"tdc.{args.corner}"
     bench = Bench(args.corner, folder)
+    bench.reuse = args.reuse
     start = os.times()
     status = 0
     try:

@@ -7,7 +7,7 @@ module search_locked_cosim (
     output logic [0:7] pins_out
 );
 
-    localparam int RELEASE_CYCLES = 10;
+    localparam int RELEASE_CYCLES = 3;
 
     logic       clk, en;
     logic       hold, pfd_rst, run, launch, lock;

@@ -1,0 +1,59 @@
+# Lector
+
+Lector is a time-to-digital converter macro for the readout ASIC of a small-animal PET scanner, on IHP SG13G2 with
+1.2 V sg13_lv MOS. A delay-locked line of 32 current-starved cells, locked to the 100 MHz reference, divides each
+period into 32 bins of 312.5 ps. At each edge of a hit pulse one of two banks of 32 StrongARM registers freezes the
+taps against the line replica's mid-rail level, so the leading and trailing edges of a discriminated crystal pulse are
+both timestamped. The chip's own counter supplies the cycle count. On enable a start-up search in SystemVerilog parks
+the control voltage at the mid tap, picks one of eight load settings of the line by binary search, releases the loop
+on a falling reference edge and raises lock after a fixed settling count.
+
+```
+ref ─► refin ─► refo ─┬─► dline: dummy mux ─► cell 0' ─► refd ─► pfd.ref, search sampling clock
+                      └─► dline: mux ─► cell 1 ─► … ─► cell 32 ─► cell 33 ─► fbk ─► pfd.fb, search.last
+                                         tap1 … tap32 ─► hitreg ×32 (clk hclk_r) ─► snap_r[31:0]
+                                                      ─► hitreg ×32 (clk hclk_f) ─► snap_f[31:0]
+hit ─► hitdrv ─► hclk_r, hclk_f             pfd ─► up, dn ─► chargepump ─► vctrl ─► dline
+en  ─► search ─► hold, pfd_rst, run, launch, bank[2:0], lock
+```
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ref | input | 100 MHz reference, 50% duty |
+| hit | input | discriminated crystal pulse, at least 2 ns high and 2 ns low |
+| en | input | high to calibrate and run; low clears the search at once |
+| lock | output | high once the loop has settled after the search |
+| snap_r0 to snap_r31 | output | taps 1 to 32 as frozen at the hit's rising edge, held until the next one |
+| snap_f0 to snap_f31 | output | taps 1 to 32 as frozen at the hit's falling edge, held until the next one |
+
+The fine code of a snapshot is the index of the last tap that the reference's rising edge has passed, modulo 32, so
+code 0 means tap 32. A valid snapshot has exactly one rising and one falling transition, read circularly. The chip
+latches its cycle count on both edges of the reference. Code 0 begins a fixed offset after the reference pin's rising
+edge, and a hit reaches its bank a fixed delay after the hit pin (both in the table below). From these, the phase of
+code c after the reference pin's rising edge is the offset less the hit delay plus (c + 0.5) periods over 32. A hit
+whose phase lies in the middle half of the period takes the count latched on the rising edge, and any other hit takes
+the count latched on the falling edge, so the count is never read near the edge that changes it.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The main job, the tdc bench at the typical corner, prints the lock figures and every decoded hit:
+
+    make rtl && python3 -m lector.tdc --corner tt
+
+The tests, then sign-off of every configuration, as CI runs them:
+
+    make test && signoff run signoff/lector.toml
+
+`signoff` is a tool the project needs: it is installed on the project's machines and is not part of this repository.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the list of open items in `signoff/pending`, which CI prints.
+
+The tools used are ngspice with the kit's OSDI models, Icarus Verilog for the search logic (run inside ngspice through
+d_cosim), Python 3.11 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
