@@ -4,7 +4,9 @@ Lector tdc bench, conversion phase: the whole macro from the locked control and 
 .include lector.spice
 .include stimulus.spice
 * stimulus.spice also holds the search_logic model, which carries the locked code
-.option method=gear
+.option method=gear rshunt=1e10 itl1=1000 noopiter
+* rshunt gives the bank's floating load nodes a path and noopiter goes straight to gmin stepping, without which
+* the operating point at full supply fails at slow_cold
 .ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.vref)={vref_start}
 * The run continues the lock phase, so it starts from an operating point at full supply with vctrl and vref held at
 * the lock phase's values. From a supply ramp, the pump's steering gates would drain vctrl while the supply is low.

@@ -75,8 +75,19 @@ Spines 63 ps apart
    The complement branch's transmission gate was wired with gate and source swapped. With the kit's pin order
    (d g s b) the spines differ by under 2 ps.
 
+Slow vp pole at slow_cold
+   With a 39 uA replica the vp node's pole was about 4 ns at slow_cold. Half of every cell's delay follows vctrl only
+   through vp, so the second cycle after a reference kick moved as much as the first (kick ratio 1.00 against 0.9).
+   The replica was doubled, which gave 0.70 in the lock deck at slow_cold.
+
 Benches and co-simulation
 -------------------------
+
+Conversion phase started 330 ps off lock
+   The conversion phase first started from a supply ramp with vctrl set to the lock phase's value. While the supply
+   was low, the pump's steering gates drained vctrl by 38 mV, and the loop was still 330 ps off when the idle window
+   began. The phase now starts from an operating point at full supply with vctrl and vref held at the lock phase's
+   values, and vctrl then moves by under 2 mV in 60 ns.
 
 d_cosim bit order
    The search logic never left reset in the first co-simulation, because d_cosim connects the first node of each

@@ -41,6 +41,24 @@ the count latched on the falling edge, so the count is never read near the edge 
 
 RESULTS_TABLE
 
+## The tdc bench
+
+Every transistor figure comes from one command bench, `python3 -m lector.tdc`, at each corner. A whole-macro run
+from the supply ramp would take about 110 minutes of one thread (a proxy of 1,700 PSP devices ran at about 4 s of CPU
+per simulated ns), far over the 40 minutes planned, so the bench runs three decks in turn.
+
+| Deck | Circuit | What it gives |
+|---|---|---|
+| benches/tdc_hitclock.sp | hitdrv with both banks of 32 registers | pin-to-spine delay of each hit edge, used to place the hits |
+| benches/tdc_lock.sp | refin, dline, pfd, chargepump and the search logic, with two register input devices on every tap | supply ramp, en, the search, lock, the phase error and vctrl over the 8 cycles from the flag, then one period 312.5 ps longer (kick ratio) |
+| benches/tdc_hits.sp | the whole macro, the search held locked by its co-simulation wrapper until en falls | idle power, 20 hits on both edges, power at 2 MHz, en falling |
+
+The conversion deck starts from an operating point at full supply with vctrl, vref and the code taken from the lock
+deck, because the pump's steering gates drain vctrl while a ramping supply is low. Twenty of the forty hit edges are
+placed in clusters within 12 ps of four tap crossings (one of them across the wrap from code 31 to 0), and the other
+twenty are spread over the codes with a fixed seed. Every snapshot is printed with its code, known delay and error.
+The search logic draws no current in ngspice, so power leaves out its share until the flow's power report exists.
+
 ## Commands
 
 The main job, the tdc bench at the typical corner, prints the lock figures and every decoded hit:
