@@ -333,7 +333,8 @@ class Bench:
         first, last = schedule[0][0] - 1e-9, schedule[-1][0] + 3e-9
         energy = measure.window_energy(pins["time"], supply, self.vdd, first, last) - idle * (last - first)
         self.figure("hit_energy_pj", energy / HITS * 1e12)
-        self.figure("power_uw", measure.hit_power(idle, [energy / HITS]) * 1e6)
+        # power_uw itself waits for the search logic's share from the flow's power report, so its row stays unmet
+        self.figure("power_without_logic_uw", measure.hit_power(idle, [energy / HITS]) * 1e6)
 
         # release
         lock_falls = [time for time in edges(pins, "lock", -1) if time > t_en_fall]
@@ -367,7 +368,8 @@ def main(argv=None):
     end = os.times()
     cpu = end.children_user + end.children_system - start.children_user - start.children_system
     print(f"cpu_minutes = {cpu / 60:.2f}")
-    print("note: power_uw leaves out the search logic, which draws no current in ngspice and has no flow power report yet")
+    print("note: power_uw is not given: the search logic draws no current in ngspice and has no flow power report yet, so"
+          " power_without_logic_uw leaves its share out")
     return status
 
 
