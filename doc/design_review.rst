@@ -83,7 +83,8 @@ Findings of the first review
      - high
      - One whole-circuit bench per corner gives every transistor figure, CPU time is measured first, and a two-phase
        bench is the fallback.
-     - The fallback is built (see the tdc bench in the datasheet); each run prints cpu_minutes.
+     - The fallback is built (the tdc bench of the README), and each run prints cpu_minutes, 49 to 58 minutes per
+       corner against the 40 planned.
    * - 12
      - The PMOS bias node carried 68 long PMOS gates from a 20 uA diode, a 70 ns pole inside the loop.
      - high
