@@ -43,14 +43,15 @@ All figures are from schematics with estimated wire loads (no block is drawn or 
 bench. They were made by these runs on 2026-12-22:
 
 - Run A: `.ci/run` in a clean clone of commit 02a7add, whose `signoff run` gave the hit clock and lock decks at every
-  corner and the conversion deck at fast_hot. Its conversion deck at slow_cold stopped on a failed operating point.
+  corner. Its conversion deck at slow_cold stopped on a failed operating point.
 - Run B: `python3 -m lector.tdc --corner tt --reuse` at commit 3ebf1d0 on run A's tt hit clock and lock waveforms:
   the conversion deck at tt.
 - Run C: the same at slow_cold: the conversion deck at slow_cold.
+- Run D: the same at fast_hot: the conversion deck at fast_hot.
 
 The conversion deck of commit 3ebf1d0 differs from run A's only in its operating point options (rshunt and noopiter),
 and at tt runs A and B agree to within 0.01 LSB and 0.5 uW. The lock figures (flag time to kick ratio, code, precharge
-residual, code 0 offset) are from run A, the hit and power figures from runs B, C and A at tt, slow_cold and fast_hot.
+residual, code 0 offset, hit delays) are from run A, the hit and power figures from runs B, C and D.
 CPU is that of one thread for the whole bench, with up to six simulations sharing eight cores. At slow_cold it adds
 run A's hit clock and lock decks (15.0 minutes) to run C's conversion deck (33.8 minutes).
 
@@ -61,21 +62,21 @@ run A's hit clock and lock decks (15.0 minutes) to run C's conversion deck (33.8
 | line delay at the mid tap after the search | periods | 0.75 to 1.25 | 0.9827 | 1.101 | 0.9352 |
 | locked vctrl | V | 0.35 to 0.75 | 0.5927 | 0.5734 | 0.6184 |
 | kick ratio |  | 0 to 0.9 | 0.5554 | 0.6979 | 0.4296 |
-| worst hit error, both edges | LSB | ≤ 1 | 0.6966 | 0.9617 | 0.5754 |
+| worst hit error, both edges | LSB | ≤ 1 | 0.6966 | 0.9617 | 0.5759 |
 | bubbles |  | 0 | 0 | 0 | 0 |
-| power with hits at 2 MHz, search logic left out (power_without_logic_uw) | uW | ≤ 600 at tt (row pending) | 577.6 | 335.8 | 900.4 |
-| hits within 5 ps of a tap crossing |  | ≥ 4 | 1 | 2 | 1 |
+| power with hits at 2 MHz, search logic left out (power_without_logic_uw) | uW | ≤ 600 at tt (row pending) | 577.6 | 335.8 | 900.8 |
+| hits within 5 ps of a tap crossing |  | ≥ 4 | 1 | 2 | 2 |
 | hits whose cycle count misses |  | 0 | 0 | 0 | 0 |
 | lock or hold wrong after en falls |  | 0 | 0 | 0 | 0 |
 | code kept by the search |  |  | 3 | 0 | 6 |
 | precharge residual | mV | plan: within 5 at slow_cold | -1.925 | -7.171 | -0.5492 |
-| idle power, locked | uW |  | 567.8 | 328 | 888 |
+| idle power, locked | uW |  | 567.8 | 328 | 888.4 |
 | energy per hit above idle | pJ |  | 4.9 | 3.878 | 6.203 |
 | code 0 after the reference pin's rising edge | ps |  | 180.1 | 273.7 | 127.4 |
 | hit pin to leading-edge bank | ps |  | 300.3 | 445.6 | 223.7 |
 | hit pin to trailing-edge bank | ps |  | 299.1 | 447.8 | 223.9 |
-| signed phase error in the conversion deck's idle window | ps |  | 21.66 | 4.249 | 34.29 |
-| CPU of the tdc bench | min | plan: 40 | 54.48 | 48.76 | 57.53 |
+| signed phase error in the conversion deck's idle window | ps |  | 21.66 | 4.249 | 34.09 |
+| CPU of the tdc bench | min | plan: 40 | 54.48 | 48.76 | 57.53 (run A) |
 
 The search logic's share of power is not in these figures, so the power row stays open until the flow's power
 report exists. The hit clusters missed the tap crossings by 18 to 44 ps, so fewer than four hits landed within 5 ps
