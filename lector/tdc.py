@@ -65,6 +65,10 @@ class Bench:
         self.notes.append(text)
         print(f"note: {text}", file=sys.stderr, flush=True)
 
+    def edges(self, series, name, edge):
+        """Crossings of a saved vector at half the supply."""
+        return list(measure.crossings(series["time"], series[name], self.vdd / 2, edge))
+
     def simulate(self, deck, minutes):
         """Run a deck, or with --reuse take the waveforms a finished run of it left."""
         done = deck.parent / "finished"
@@ -139,14 +143,12 @@ class Bench:
         taps = measure.read_wrdata(folder / "lock_taps.txt", TAP_NAMES)
         half = self.vdd / 2
         time = pins["time"]
-
-        def edges(values, edge, series=pins):
-            return list(measure.crossings(series["time"], values, half, edge))
+        edges = self.edges
 
         result = {}
-        en_rise = edges(pins["en"], +1)[0]
-        ref_rises = edges(pins["ref"], +1)
-        lock_rises = edges(pins["lock"], +1)
+        en_rise = edges(pins, "en", +1)[0]
+        ref_rises = edges(pins, "ref", +1)
+        lock_rises = edges(pins, "lock", +1)
         if lock_rises:
             result["flag"] = lock_rises[0]
             self.figure("flag_time_ns", (lock_rises[0] - en_rise) * 1e9)
@@ -155,7 +157,7 @@ class Bench:
 
         # precharge residual at the start of the first trial
         try:
-            trial = edges(pins["bank2"], +1)[0]
+            trial = edges(pins, "bank2", +1)[0]
             residual = np.interp(trial, analog["time"], analog["vctrl"] - analog["mid"])
             self.figure("precharge_residual_mv", residual * 1e3)
         except (IndexError, MeasureError) as error:
@@ -163,11 +165,11 @@ class Bench:
 
         # line delay at the mid tap, in the run phase with hold still on
         try:
-            release = edges(pins["hold"], -1)[0]
-            fill = measure.last_before(edges(pins["run"], +1), release)
+            release = edges(pins, "hold", -1)[0]
+            fill = measure.last_before(edges(pins, "run", +1), release)
             launch_edge = measure.first_after(ref_rises, fill)
-            refd = measure.first_after(edges(pins["refd"], +1), launch_edge)
-            fbk = measure.first_after(edges(pins["fbk"], +1), fill)
+            refd = measure.first_after(edges(pins, "refd", +1), launch_edge)
+            fbk = measure.first_after(edges(pins, "fbk", +1), fill)
             self.figure("delay_mid_periods", (fbk - refd) / PERIOD)
         except (IndexError, MeasureError) as error:
             self.note(f"delay at the mid tap not measured: {error}")
@@ -176,8 +178,8 @@ class Bench:
         at = result.get("flag", time[-1] - (IDLE_CYCLES + 2) * PERIOD)
         code = sum(int(np.interp(at, time, pins[f"bank{bit}"]) > half) << bit for bit in range(3))
         self.figure("code", code)
-        tap1 = edges(taps["tap1"], +1, taps)
-        tap32 = edges(taps["tap32"], +1, taps)
+        tap1 = edges(taps, "tap1", +1)
+        tap32 = edges(taps, "tap32", +1)
         try:
             errors = measure.phase_errors(tap1, tap32, at, IDLE_CYCLES)
             self.figure("phase_error_ps", abs(float(np.mean(errors))) * 1e12)
@@ -203,7 +205,7 @@ class Bench:
         # each tap's rise after the reference pin's rise, over the last waves
         offsets = []
         for name in TAP_NAMES:
-            rises = edges(taps[name], +1, taps)[-5:-1]
+            rises = edges(taps, name, +1)[-5:-1]
             offsets.append(float(np.mean([(rise - measure.last_before(ref_rises, rise)) % PERIOD for rise in rises])))
         result["offsets"] = offsets
         self.figure("code0_offset_ps", offsets[-1] * 1e12)
@@ -249,7 +251,7 @@ class Bench:
         schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
         t_en_fall = schedule[-1][0] + 12e-9
         t_stop = t_en_fall + 25e-9
-        ref_edges, source = self.reference(1e-9, t_stop + PERIOD, -1)
+        _, source = self.reference(1e-9, t_stop + PERIOD, -1)
         hit_points = [(0, 0)]
         for time, edge in schedule:
             before, after = (0, 1) if edge > 0 else (1, 0)
@@ -267,9 +269,7 @@ class Bench:
         taps = measure.read_wrdata(folder / "hits_taps.txt", TAP_NAMES)
         snaps = measure.read_wrdata(folder / "hits_snap.txt", [f"snap_r{k}" for k in range(32)] + [f"snap_f{k}" for k in range(32)])
         half = self.vdd / 2
-
-        def edges(series, name, edge):
-            return list(measure.crossings(series["time"], series[name], half, edge))
+        edges = self.edges
 
         tap_rises = {name: edges(taps, name, +1) for name in TAP_NAMES}
         tap1, tap32 = tap_rises["tap1"], tap_rises["tap32"]
