@@ -3,11 +3,21 @@ CORNER ?= tt
 BUILD := build/rtl
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl tdc tables test signoff clean
+SETUP := build/setup.done
+
+.PHONY: all setup rtl tdc tables test signoff clean
 
 all: rtl
 
-rtl: $(BUILD)/search.vvp $(BUILD)/search_locked.vvp
+# python packages of the measurements and tests, installed once per checkout
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
+rtl: $(SETUP) $(BUILD)/search.vvp $(BUILD)/search_locked.vvp
 
 $(BUILD)/search.vvp: rtl/search.sv benches/cosim/search_cosim.sv
 	mkdir -p $(BUILD)
@@ -23,7 +33,7 @@ circuit/lector.sp: tools/gen_lector.py
 tdc: rtl
 	$(PYTHON) -m lector.tdc --corner $(CORNER)
 
-tables:
+tables: $(SETUP)
 	$(PYTHON) tools/devtables.py
 
 test: rtl

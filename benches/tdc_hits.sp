@@ -91,9 +91,10 @@ xsnap_load_r31 snap_r31 vdd snap_load
 xsnap_load_f31 snap_f31 vdd snap_load
 
 .control
-save v(ref) v(hit) v(en) v(lock) v(xdut.hclk_r) v(xdut.hclk_f) v(xdut.tap1) v(xdut.tap32) v(xdut.xcore.hold) v(xdut.xcore.vctrl) i(vsupply) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31) v(xdut.tap32) v(snap_r0) v(snap_r1) v(snap_r2) v(snap_r3) v(snap_r4) v(snap_r5) v(snap_r6) v(snap_r7) v(snap_r8) v(snap_r9) v(snap_r10) v(snap_r11) v(snap_r12) v(snap_r13) v(snap_r14) v(snap_r15) v(snap_r16) v(snap_r17) v(snap_r18) v(snap_r19) v(snap_r20) v(snap_r21) v(snap_r22) v(snap_r23) v(snap_r24) v(snap_r25) v(snap_r26) v(snap_r27) v(snap_r28) v(snap_r29) v(snap_r30) v(snap_r31) v(snap_f0) v(snap_f1) v(snap_f2) v(snap_f3) v(snap_f4) v(snap_f5) v(snap_f6) v(snap_f7) v(snap_f8) v(snap_f9) v(snap_f10) v(snap_f11) v(snap_f12) v(snap_f13) v(snap_f14) v(snap_f15) v(snap_f16) v(snap_f17) v(snap_f18) v(snap_f19) v(snap_f20) v(snap_f21) v(snap_f22) v(snap_f23) v(snap_f24) v(snap_f25) v(snap_f26) v(snap_f27) v(snap_f28) v(snap_f29) v(snap_f30) v(snap_f31)
+set xtrtol=7
+save v(ref) v(hit) v(en) v(lock) v(xdut.hclk_r) v(xdut.hclk_f) v(xdut.tap1) v(xdut.tap32) v(xdut.xcore.hold) v(xdut.xcore.vctrl) i(vsupply) v(xdut.xcore.bank0) v(xdut.xcore.bank1) v(xdut.xcore.bank2) v(xdut.vref) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31) v(xdut.tap32) v(snap_r0) v(snap_r1) v(snap_r2) v(snap_r3) v(snap_r4) v(snap_r5) v(snap_r6) v(snap_r7) v(snap_r8) v(snap_r9) v(snap_r10) v(snap_r11) v(snap_r12) v(snap_r13) v(snap_r14) v(snap_r15) v(snap_r16) v(snap_r17) v(snap_r18) v(snap_r19) v(snap_r20) v(snap_r21) v(snap_r22) v(snap_r23) v(snap_r24) v(snap_r25) v(snap_r26) v(snap_r27) v(snap_r28) v(snap_r29) v(snap_r30) v(snap_r31) v(snap_f0) v(snap_f1) v(snap_f2) v(snap_f3) v(snap_f4) v(snap_f5) v(snap_f6) v(snap_f7) v(snap_f8) v(snap_f9) v(snap_f10) v(snap_f11) v(snap_f12) v(snap_f13) v(snap_f14) v(snap_f15) v(snap_f16) v(snap_f17) v(snap_f18) v(snap_f19) v(snap_f20) v(snap_f21) v(snap_f22) v(snap_f23) v(snap_f24) v(snap_f25) v(snap_f26) v(snap_f27) v(snap_f28) v(snap_f29) v(snap_f30) v(snap_f31)
 tran $t_step $t_stop 0 $t_max
-wrdata hits_pins.txt v(ref) v(hit) v(en) v(lock) v(xdut.hclk_r) v(xdut.hclk_f) v(xdut.tap1) v(xdut.tap32) v(xdut.xcore.hold) v(xdut.xcore.vctrl) i(vsupply)
+wrdata hits_pins.txt v(ref) v(hit) v(en) v(lock) v(xdut.hclk_r) v(xdut.hclk_f) v(xdut.tap1) v(xdut.tap32) v(xdut.xcore.hold) v(xdut.xcore.vctrl) i(vsupply) v(xdut.xcore.bank0) v(xdut.xcore.bank1) v(xdut.xcore.bank2) v(xdut.vref)
 wrdata hits_taps.txt v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31) v(xdut.tap32)
 wrdata hits_snap.txt v(snap_r0) v(snap_r1) v(snap_r2) v(snap_r3) v(snap_r4) v(snap_r5) v(snap_r6) v(snap_r7) v(snap_r8) v(snap_r9) v(snap_r10) v(snap_r11) v(snap_r12) v(snap_r13) v(snap_r14) v(snap_r15) v(snap_r16) v(snap_r17) v(snap_r18) v(snap_r19) v(snap_r20) v(snap_r21) v(snap_r22) v(snap_r23) v(snap_r24) v(snap_r25) v(snap_r26) v(snap_r27) v(snap_r28) v(snap_r29) v(snap_r30) v(snap_r31) v(snap_f0) v(snap_f1) v(snap_f2) v(snap_f3) v(snap_f4) v(snap_f5) v(snap_f6) v(snap_f7) v(snap_f8) v(snap_f9) v(snap_f10) v(snap_f11) v(snap_f12) v(snap_f13) v(snap_f14) v(snap_f15) v(snap_f16) v(snap_f17) v(snap_f18) v(snap_f19) v(snap_f20) v(snap_f21) v(snap_f22) v(snap_f23) v(snap_f24) v(snap_f25) v(snap_f26) v(snap_f27) v(snap_f28) v(snap_f29) v(snap_f30) v(snap_f31)
 .endc

@@ -15,45 +15,75 @@ xdut vdd 0 ref en lock tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 
 xlock_load lock_in lock vdd 0 sg13g2_buf_1
 xlock_wire lock 0 cparasitic c=10f
 
-* each tap carries the input devices of its two hit registers
-.subckt register_inputs tap
-xleading 0 tap 0 0 sg13_lv_nmos w=1u l=0.13u
-xtrailing 0 tap 0 0 sg13_lv_nmos w=1u l=0.13u
-.ends
-xregs1 tap1 register_inputs
-xregs2 tap2 register_inputs
-xregs3 tap3 register_inputs
-xregs4 tap4 register_inputs
-xregs5 tap5 register_inputs
-xregs6 tap6 register_inputs
-xregs7 tap7 register_inputs
-xregs8 tap8 register_inputs
-xregs9 tap9 register_inputs
-xregs10 tap10 register_inputs
-xregs11 tap11 register_inputs
-xregs12 tap12 register_inputs
-xregs13 tap13 register_inputs
-xregs14 tap14 register_inputs
-xregs15 tap15 register_inputs
-xregs16 tap16 register_inputs
-xregs17 tap17 register_inputs
-xregs18 tap18 register_inputs
-xregs19 tap19 register_inputs
-xregs20 tap20 register_inputs
-xregs21 tap21 register_inputs
-xregs22 tap22 register_inputs
-xregs23 tap23 register_inputs
-xregs24 tap24 register_inputs
-xregs25 tap25 register_inputs
-xregs26 tap26 register_inputs
-xregs27 tap27 register_inputs
-xregs28 tap28 register_inputs
-xregs29 tap29 register_inputs
-xregs30 tap30 register_inputs
-xregs31 tap31 register_inputs
-xregs32 tap32 register_inputs
+* each tap carries the idle input network of its two hit registers, written from hitreg by the bench
+.include registers.spice
+xleading1 tap1 vref vdd 0 register_idle
+xtrailing1 tap1 vref vdd 0 register_idle
+xleading2 tap2 vref vdd 0 register_idle
+xtrailing2 tap2 vref vdd 0 register_idle
+xleading3 tap3 vref vdd 0 register_idle
+xtrailing3 tap3 vref vdd 0 register_idle
+xleading4 tap4 vref vdd 0 register_idle
+xtrailing4 tap4 vref vdd 0 register_idle
+xleading5 tap5 vref vdd 0 register_idle
+xtrailing5 tap5 vref vdd 0 register_idle
+xleading6 tap6 vref vdd 0 register_idle
+xtrailing6 tap6 vref vdd 0 register_idle
+xleading7 tap7 vref vdd 0 register_idle
+xtrailing7 tap7 vref vdd 0 register_idle
+xleading8 tap8 vref vdd 0 register_idle
+xtrailing8 tap8 vref vdd 0 register_idle
+xleading9 tap9 vref vdd 0 register_idle
+xtrailing9 tap9 vref vdd 0 register_idle
+xleading10 tap10 vref vdd 0 register_idle
+xtrailing10 tap10 vref vdd 0 register_idle
+xleading11 tap11 vref vdd 0 register_idle
+xtrailing11 tap11 vref vdd 0 register_idle
+xleading12 tap12 vref vdd 0 register_idle
+xtrailing12 tap12 vref vdd 0 register_idle
+xleading13 tap13 vref vdd 0 register_idle
+xtrailing13 tap13 vref vdd 0 register_idle
+xleading14 tap14 vref vdd 0 register_idle
+xtrailing14 tap14 vref vdd 0 register_idle
+xleading15 tap15 vref vdd 0 register_idle
+xtrailing15 tap15 vref vdd 0 register_idle
+xleading16 tap16 vref vdd 0 register_idle
+xtrailing16 tap16 vref vdd 0 register_idle
+xleading17 tap17 vref vdd 0 register_idle
+xtrailing17 tap17 vref vdd 0 register_idle
+xleading18 tap18 vref vdd 0 register_idle
+xtrailing18 tap18 vref vdd 0 register_idle
+xleading19 tap19 vref vdd 0 register_idle
+xtrailing19 tap19 vref vdd 0 register_idle
+xleading20 tap20 vref vdd 0 register_idle
+xtrailing20 tap20 vref vdd 0 register_idle
+xleading21 tap21 vref vdd 0 register_idle
+xtrailing21 tap21 vref vdd 0 register_idle
+xleading22 tap22 vref vdd 0 register_idle
+xtrailing22 tap22 vref vdd 0 register_idle
+xleading23 tap23 vref vdd 0 register_idle
+xtrailing23 tap23 vref vdd 0 register_idle
+xleading24 tap24 vref vdd 0 register_idle
+xtrailing24 tap24 vref vdd 0 register_idle
+xleading25 tap25 vref vdd 0 register_idle
+xtrailing25 tap25 vref vdd 0 register_idle
+xleading26 tap26 vref vdd 0 register_idle
+xtrailing26 tap26 vref vdd 0 register_idle
+xleading27 tap27 vref vdd 0 register_idle
+xtrailing27 tap27 vref vdd 0 register_idle
+xleading28 tap28 vref vdd 0 register_idle
+xtrailing28 tap28 vref vdd 0 register_idle
+xleading29 tap29 vref vdd 0 register_idle
+xtrailing29 tap29 vref vdd 0 register_idle
+xleading30 tap30 vref vdd 0 register_idle
+xtrailing30 tap30 vref vdd 0 register_idle
+xleading31 tap31 vref vdd 0 register_idle
+xtrailing31 tap31 vref vdd 0 register_idle
+xleading32 tap32 vref vdd 0 register_idle
+xtrailing32 tap32 vref vdd 0 register_idle
 
 .control
+set xtrtol=7
 save v(vref) v(ref) v(en) v(lock) v(xdut.refd) v(xdut.fbk) v(xdut.vctrl) v(xdut.run) v(xdut.hold) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2) v(xdut.xpump.mid) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31) v(tap32) i(vsupply)
 tran $t_step $t_stop 0 $t_max
 wrdata lock_pins.txt v(ref) v(en) v(lock) v(xdut.refd) v(xdut.fbk) v(xdut.run) v(xdut.hold) v(xdut.bank0) v(xdut.bank1) v(xdut.bank2)

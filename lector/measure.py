@@ -142,3 +142,15 @@ def hit_power(idle_watts, hit_energies, rate=2e6):
 
 def is_number(value):
     return isinstance(value, (int, float)) and math.isfinite(value)
+
+
+# an operating point that ngspice reached only by a fallback, or not at all
+FALLBACK = ("stepping failed", "transient op started", "transient op failed")
+
+
+def operating_point_faults(log):
+    """Log lines showing that a stepping method failed or that the operating point fell back to a transient one,
+    which leaves latches metastable. An empty or missing log is itself a fault."""
+    if not log or not log.strip():
+        raise MeasureError("the simulator's log is empty")
+    return [line.strip() for line in log.split("\n") if any(word in line.lower() for word in FALLBACK)]

@@ -19,7 +19,6 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
-    parser.add_argument("--minutes", type=float, default=60)
     args = parser.parse_args(argv)
     point = spice.corner(args.corner)
     folder = Path(args.folder or spice.ROOT / "build" / "runs" / f"{Path(args.deck).stem}.{point.name}")
@@ -28,7 +27,7 @@ def main(argv=None):
     deck.write_text(assemble(args.deck, point))
     start = os.times()
     try:
-        text = spice.run(deck, folder, args.minutes)
+        text = spice.run(deck, folder)
     except spice.SpiceError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

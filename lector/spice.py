@@ -71,20 +71,82 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, minutes=60):
-    """Run a deck file in its folder. Returns the log text; raises on any ngspice error or time-out."""
+def run(deck, folder):
+    """Run a deck file in its folder. Returns the log text; raises on any ngspice error.
+
+    No wall-clock limit is set here: under signoff the bench's minutes is the one time-out, and a deck bounds its own
+    length by simulated time."""
     deck, folder = Path(deck), Path(folder)
     spiceinit(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     log = folder / (deck.stem + ".log")
-    try:
-        with open(log, "w") as out:
-            subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                           env=environment, timeout=minutes * 60, check=False)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{deck.name}: ngspice ran over {minutes} minutes") from error
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=environment, check=False)
     text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.split("\n") if FATAL.search(line)]
     if bad:
         raise SpiceError(f"{deck.name}: " + "; ".join(bad[:3]))
+    if done.returncode != 0:
+        raise SpiceError(f"{deck.name}: ngspice exited with status {done.returncode}")
     return text
+
+
+def expand(text, folder=".", depth=0):
+    """Netlist text with its .include lines replaced by the files they name, as far as they nest. A relative path is
+    taken from folder, the including file's own folder."""
+    if depth > 8:
+        raise SpiceError("the netlist's .include lines nest more than 8 deep")
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(folder, words[1].strip("\"'"))
+            if not path.is_file():
+                raise SpiceError(f"the netlist includes {path}, which is missing")
+            lines.append(expand(path.read_text(errors="replace"), path.parent, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+# nodes of a hit register while its clock is low: precharged high, or held low by the clock
+IDLE_LEVELS = {"clk": "vss", "late": "vss", "late_b": "vdd", "sidein": "vdd", "sideref": "vdd", "outin": "vdd",
+               "outref": "vdd"}
+
+
+def register_idle_network(text, name="register_idle"):
+    """A subcircuit `name` (ports tap vref vdd vss) holding the devices of the hitreg subcircuit in text that touch its
+    input or its tail, with every other node at its level while the register's clock is low. It loads a tap as an
+    idle register does, at a small share of the register's devices."""
+    lines = [line.split(";")[0].split("$")[0].strip() for line in text.split("\n")]
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt hitreg ")]
+    if len(heads) != 1:
+        raise SpiceError("no single .subckt hitreg in the register's netlist")
+    ports = lines[heads[0]].split()[2:]
+    if ports != ["vdd", "vss", "clk", "in", "vref", "q"]:
+        raise SpiceError(f"hitreg's ports are {' '.join(ports)}, not vdd vss clk in vref q")
+    kept = []
+    for line in lines[heads[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) < 6 or not words[5].startswith("sg13_lv_"):
+            raise SpiceError(f"hitreg holds a line that is not a kit MOS device: {line}")
+        nodes = words[1:5]
+        if not {"in", "tail"} & set(nodes[:3]):
+            continue
+        mapped = []
+        for node in nodes:
+            if node in ("in", "tail", "vref", "vdd", "vss"):
+                mapped.append({"in": "tap"}.get(node, node))
+            elif node in IDLE_LEVELS:
+                mapped.append(IDLE_LEVELS[node])
+            else:
+                raise SpiceError(f"hitreg's node {node} has no known level while the clock is low")
+        kept.append(" ".join([words[0]] + mapped + words[5:]))
+    if not any(" tap " in f" {line} " for line in kept):
+        raise SpiceError("no device of hitreg has its gate on the input")
+    return "\n".join([f".subckt {name} tap vref vdd vss"] + kept + [f".ends {name}"]) + "\n"

@@ -36,7 +36,9 @@ SEED = 20261221
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEAVES = ["refin", "dline", "pfd", "chargepump", "hitdrv", "hitreg"]
 LOCK_PINS = ["ref", "en", "lock", "refd", "fbk", "run", "hold", "bank0", "bank1", "bank2"]
-HIT_PINS = ["ref", "hit", "en", "lock", "hclk_r", "hclk_f", "tap1", "tap32", "hold", "vctrl", "supply"]
+HIT_PINS = ["ref", "hit", "en", "lock", "hclk_r", "hclk_f", "tap1", "tap32", "hold", "vctrl", "supply", "bank0", "bank1",
+            "bank2", "vref"]
+START_TOLERANCE = 2e-3
 TAP_NAMES = [f"tap{k}" for k in range(1, measure.TAPS + 1)]
 
 
@@ -69,13 +71,13 @@ class Bench:
         """Crossings of a saved vector at half the supply."""
         return list(measure.crossings(series["time"], series[name], self.vdd / 2, edge))
 
-    def simulate(self, deck, minutes):
+    def simulate(self, deck):
         """Run a deck, or with --reuse take the waveforms a finished run of it left."""
         done = deck.parent / "finished"
         if self.reuse and done.exists():
             return
         done.unlink(missing_ok=True)
-        text = spice.run(deck, deck.parent, minutes)
+        text = spice.run(deck, deck.parent)
         done.write_text("")
         return text
 
@@ -115,7 +117,7 @@ class Bench:
 
     def hit_clock(self):
         deck = self.prepare("hitclock", "tdc_hitclock.sp", {"t_edge": EDGE})
-        self.simulate(deck, minutes=20)
+        self.simulate(deck)
         found = {}
         for line in (deck.parent / "tdc_hitclock.log").read_text(errors="replace").split("\n"):
             words = line.split()
@@ -136,7 +138,8 @@ class Bench:
         parameters = {"t_ramp": 20e-9, "t_edge": EDGE, "period": PERIOD, "t_en": t_en,
                       "t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12}
         deck = self.prepare("lock", "tdc_lock.sp", parameters, source)
-        self.simulate(deck, minutes=40)
+        (deck.parent / "registers.spice").write_text(spice.register_idle_network(spice.expand(self.cells)))
+        self.simulate(deck)
         folder = deck.parent
         pins = measure.read_wrdata(folder / "lock_pins.txt", LOCK_PINS)
         analog = measure.read_wrdata(folder / "lock_analog.txt", ["vctrl", "mid", "supply", "vref"])
@@ -155,10 +158,11 @@ class Bench:
         else:
             self.note("lock never rose in the lock phase")
 
-        # precharge residual at the start of the first trial
+        # precharge residual: vctrl as the first trial starts, against the mid tap once settled at the release
         try:
             trial = edges(pins, "bank2", +1)[0]
-            residual = np.interp(trial, analog["time"], analog["vctrl"] - analog["mid"])
+            settled = np.interp(edges(pins, "hold", -1)[0], analog["time"], analog["mid"])
+            residual = np.interp(trial, analog["time"], analog["vctrl"]) - settled
             self.figure("precharge_residual_mv", residual * 1e3)
         except (IndexError, MeasureError) as error:
             self.note(f"precharge residual not measured: {error}")
@@ -190,6 +194,9 @@ class Bench:
         if "flag" in result and np.any(window):
             self.figure("vctrl_v", float(np.mean(analog["vctrl"][window])))
         result["vctrl"] = float(np.interp(at, analog["time"], analog["vctrl"]))
+        if "flag" in result:
+            final = float(np.mean(analog["vref"][analog["time"] >= time[-1] - IDLE_CYCLES * PERIOD]))
+            self.figure("vref_at_flag_mv", (np.interp(at, analog["time"], analog["vref"]) - final) * 1e3)
         result["vref"] = float(np.interp(at, analog["time"], analog["vref"]))
         result["code"] = code
 
@@ -263,8 +270,11 @@ class Bench:
         parameters = {"t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12, "vctrl_start": locked["vctrl"], "vref_start": locked["vref"],
                       "code": locked["code"]}
         deck = self.prepare("hits", "tdc_hits.sp", parameters, extra)
-        self.simulate(deck, minutes=60)
+        self.simulate(deck)
         folder = deck.parent
+        faults = measure.operating_point_faults((folder / "tdc_hits.log").read_text(errors="replace"))
+        if faults:
+            raise MeasureError("the conversion deck's operating point was not found directly: " + "; ".join(faults[:3]))
         pins = measure.read_wrdata(folder / "hits_pins.txt", HIT_PINS)
         taps = measure.read_wrdata(folder / "hits_taps.txt", TAP_NAMES)
         snaps = measure.read_wrdata(folder / "hits_snap.txt", [f"snap_r{k}" for k in range(32)] + [f"snap_f{k}" for k in range(32)])
@@ -274,6 +284,18 @@ class Bench:
         tap_rises = {name: edges(taps, name, +1) for name in TAP_NAMES}
         tap1, tap32 = tap_rises["tap1"], tap_rises["tap32"]
         supply = -pins["supply"]
+
+        # start state: the lock phase's vctrl, vref and code, and every tap running before the idle window ends
+        for name in ("vctrl", "vref"):
+            if abs(pins[name][0] - locked[name]) > START_TOLERANCE:
+                raise MeasureError(f"{name} starts at {pins[name][0]:.4f} V, not at the lock phase's {locked[name]:.4f} V")
+        code = sum(int(np.interp(t_idle, pins["time"], pins[f"bank{bit}"]) > half) << bit for bit in range(3))
+        if code != locked["code"]:
+            raise MeasureError(f"the bank holds code {code}, not the lock phase's {locked['code']}")
+        idle_end = t_idle + IDLE_CYCLES * PERIOD
+        stalled = [name for name, rises in tap_rises.items() if sum(t_idle <= time <= idle_end for time in rises) < IDLE_CYCLES - 1]
+        if stalled:
+            raise MeasureError(f"taps {', '.join(stalled)} do not run in the idle window")
 
         # idle window: phase error and power
         errors = measure.phase_errors(tap1, tap32, t_idle, IDLE_CYCLES)
@@ -352,6 +374,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--reuse", action="store_true", help="measure again the waveforms of finished decks")
+    parser.add_argument("--lock-only", action="store_true", help="stop after the lock deck, while the loop is designed")
     args = parser.parse_args(argv)
     folder = args.folder or spice.ROOT / "build" / "runs" / f"tdc.{args.corner}"
     bench = Bench(args.corner, folder)
@@ -361,7 +384,8 @@ def main(argv=None):
     try:
         delays = bench.hit_clock()
         locked = bench.lock()
-        bench.conversion(locked, delays)
+        if not args.lock_only:
+            bench.conversion(locked, delays)
     except (spice.SpiceError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         status = 1

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -158,3 +160,22 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_operating_point_fallback_is_found():
+    faults = measure.operating_point_faults((CASES / "op_fallback.log").read_text())
+    assert faults == ["Dynamic gmin stepping failed", "True gmin stepping failed", "source stepping failed",
+                      "Note: Transient op started"]
+
+
+def test_operating_point_that_converged_by_gmin_stepping_passes():
+    assert measure.operating_point_faults((CASES / "op_clean.log").read_text()) == []
+
+
+@pytest.mark.parametrize("log", ["", "\n  \n", None])
+def test_operating_point_of_an_empty_log_fails(log):
+    with pytest.raises(MeasureError):
+        measure.operating_point_faults(log)

@@ -1,0 +1,8 @@
+.subckt hitreg vdd vss clk in vref q
+xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ; tail
+xin sidein in tail vss sg13_lv_nmos w=0.7u l=0.13u ; input
+xref sideref vref tail vss sg13_lv_nmos w=0.7u l=0.13u ; reference
+xsin sidein clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; precharge
+xdin late in late vss sg13_lv_nmos w=0.3u l=0.13u ; dummy
+xq q sidein vdd vdd sg13_lv_pmos w=1u l=0.13u ; output
+.ends
