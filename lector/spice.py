@@ -64,6 +64,22 @@ def header(point, seed=None):
     return "\n".join(lines) + "\n"
 
 
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def stage(folder, point, seed=None, leaves=()):
+    """Write header.spice and cells.spice into folder for a deck that includes them: signoff's own header and
+    netlist where SIGNOFF_HEADER and SIGNOFF_NETLIST name them, else the kit's models at point (a mismatch sample
+    when seed is given) and the project's schematics of leaves. The kit's standard cells come last in both cases."""
+    models, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    Path(folder, "header.spice").write_text(Path(models).read_text() if models else header(point, seed))
+    if netlist:
+        cells = Path(netlist).read_text()
+    else:
+        cells = "".join(f".include {ROOT / 'circuit' / (leaf + '.sp')}\n" for leaf in leaves)
+    Path(folder, "cells.spice").write_text(cells + f".include {pdk_root() / KIT_CELLS}\n")
+
+
 def spiceinit(folder):
     root = pdk_root()
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]

@@ -27,7 +27,6 @@ WAVE = 2
 SECANT_STEPS = 3
 STOP = FIRST + (WAVE + 0.5) * PERIOD
 TRIAL_STOP = FIRST + PERIOD + 1e-9
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TAPS = [f"tap{k}" for k in range(1, measure.TAPS + 1)]
 RESULT = re.compile(r"^(flushed|trial|mid|lock|tap)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -225,10 +224,7 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", point.vdd))
     folder = Path(args.folder or spice.ROOT / "build" / "runs" / f"trim.{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    (folder / "header.spice").write_text(Path(header).read_text() if header else spice.header(point, args.seed))
-    cells = Path(netlist).read_text() if netlist else f".include {spice.ROOT / 'circuit' / 'dline.sp'}\n"
-    (folder / "cells.spice").write_text(cells + f".include {spice.pdk_root() / KIT_CELLS}\n")
+    spice.stage(folder, point, args.seed, ["dline"])
     register = (spice.ROOT / "circuit" / "hitreg.sp").read_text()
     (folder / "registers.spice").write_text(spice.register_idle_network(register))
     (folder / "trim.sp").write_text(deck(vdd))
