@@ -44,3 +44,8 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+.PHONY: layout
+layout:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	$(PYTHON) layout/dline.py build/layout/dline.gds

@@ -24,7 +24,7 @@ PERIOD = 10e-9
 EDGE = 150e-12
 FIRST = 1e-9
 WAVE = 2
-SECANT_STEPS = 3
+SECANT_STEPS = 5
 STOP = FIRST + (WAVE + 0.5) * PERIOD
 TRIAL_STOP = FIRST + PERIOD + 1e-9
 TAPS = [f"tap{k}" for k in range(1, measure.TAPS + 1)]
@@ -105,7 +105,7 @@ def deck(vdd):
         "let sample = 0",
         "let result = 0",
         f"let control0 = {half}",
-        f"let control1 = {half + 0.02}",
+        f"let control1 = {half + 0.03}",
         "let control2 = 0",
         "let delay0 = 0",
         "let delay1 = 0",
@@ -138,6 +138,9 @@ def deck(vdd):
         measure_delay,
         "let delay0 = delay",
         "echo mid $&code $&delay0 $&control0",
+        "if delay0 < period",
+        f"  let control1 = {half - 0.03}",
+        "end",
         f"while step < {SECANT_STEPS + 1}",
         "  alter vcontrol dc = $&control1",
         f"  tran 5p {STOP} 0 20p",
