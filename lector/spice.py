@@ -38,8 +38,18 @@ def corners():
             for entry in table["corner"]}
 
 
+# the specification's ranges crossed where its three corners do not go, for runs outside CI
+CROSSINGS = {
+    "slow_cold_high": Corner("slow_cold_high", "ss", 1.32, -10, "wcs", "wcs", "wcs"),
+    "slow_hot": Corner("slow_hot", "ss", 1.08, 85, "wcs", "wcs", "wcs"),
+    "fast_hot_low": Corner("fast_hot_low", "ff", 1.08, 85, "bcs", "bcs", "bcs"),
+    "fast_wcs": Corner("fast_wcs", "ff", 1.32, 85, "wcs", "wcs", "wcs"),
+    "slow_bcs": Corner("slow_bcs", "ss", 1.08, -10, "bcs", "bcs", "bcs"),
+}
+
+
 def corner(name):
-    known = corners()
+    known = corners() | CROSSINGS
     if name not in known:
         raise SpiceError(f"no corner {name!r}: the corners are {', '.join(known)}")
     return known[name]

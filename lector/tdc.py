@@ -209,10 +209,12 @@ class Bench:
         except MeasureError as error:
             self.note(f"kick ratio not measured: {error}")
 
-        # each tap's rise after the reference pin's rise, over the last waves
+        # each tap's rise after the reference pin's rise, over the cycles from the flag, before the kick disturbs them
         offsets = []
         for name in TAP_NAMES:
-            rises = edges(taps, name, +1)[-5:-1]
+            rises = [rise for rise in edges(taps, name, +1) if at <= rise <= at + IDLE_CYCLES * PERIOD]
+            if not rises:
+                raise MeasureError(f"{name} does not rise in the cycles from the flag")
             offsets.append(float(np.mean([(rise - measure.last_before(ref_rises, rise)) % PERIOD for rise in rises])))
         result["offsets"] = offsets
         self.figure("code0_offset_ps", offsets[-1] * 1e12)
