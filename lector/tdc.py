@@ -233,8 +233,9 @@ class Bench:
             return position[whole] + (x - np.floor(x)) * (position[whole + 1] - position[whole])
 
         shifts = np.array([-12, -6, 0, 6, 12]) * 1e-12
-        wanted = {+1: [at(8) + s for s in shifts] + [at(0) + s for s in shifts],
-                  -1: [at(16) + s for s in shifts] + [at(24) + s for s in shifts]}
+        # clusters a quarter period apart, so that both edges of one cycle can take a cluster hit each half
+        wanted = {+1: [at(0) + s for s in shifts] + [at(16) + s for s in shifts],
+                  -1: [at(8) + s for s in shifts] + [at(24) + s for s in shifts]}
         for edge, first in ((+1, 1), (-1, 2)):
             codes = np.arange(first, measure.TAPS, 3)[:HITS // 2]
             wanted[edge] += [at(code + rng.uniform(0.1, 0.9)) for code in codes]
@@ -255,11 +256,11 @@ class Bench:
         return schedule
 
     def conversion(self, locked, delays):
-        t_idle, t_hits = 60e-9, 143e-9
+        t_idle, t_hits = 40e-9, 123e-9
         ref_edges, _ = self.reference(1e-9, 500e-9, -1)
         schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
-        t_en_fall = schedule[-1][0] + 12e-9
-        t_stop = t_en_fall + 25e-9
+        t_en_fall = schedule[-1][0] + READ_AFTER + 3e-9
+        t_stop = t_en_fall + 10e-9
         _, source = self.reference(1e-9, t_stop + PERIOD, -1)
         hit_points = [(0, 0)]
         for time, edge in schedule:
