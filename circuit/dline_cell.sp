@@ -1,33 +1,35 @@
 .subckt dline_cell vdd vss vctrl vp bank0 bank1 bank2 bank0b bank1b bank2b in out
 
 * first inverter
-xhead1 top1 vp vdd vdd sg13_lv_pmos w=8.4u l=0.13u $ 4.2x the replica diode, see note below
-xp1 mid in top1 vdd sg13_lv_pmos w=1.2u l=0.13u $ drops under 0.15 V at the starve current
-xn1 mid in foot1 vss sg13_lv_nmos w=0.6u l=0.13u $ as xp1; 0.5/1.0 um made the cell 3% slower
-xfoot1 foot1 vctrl vss vss sg13_lv_nmos w=6u l=1u $ 117 uA at vdd/2 (gmid_nmos_tt, l 1.0, vgs 0.6: 19.55 uA/um)
+xhead1 top1 vp vdd vdd sg13_lv_pmos w=14u l=0.13u $ 3.5x the replica diode, see note below
+xp1 mid in top1 vdd sg13_lv_pmos w=2.4u l=0.13u $ wide enough that the starve devices set the edge, see note below
+xn1 mid in foot1 vss sg13_lv_nmos w=1.2u l=0.13u $ as xp1
+xfoot1 foot1 vctrl vss vss sg13_lv_nmos w=12u l=1u $ 106 uA at vdd/2 at slow_cold (gmid_nmos_slow_cold, l 1.0, vgs 0.54: 8.86 uA/um)
 
 * second inverter
-xhead2 top2 vp vdd vdd sg13_lv_pmos w=8.4u l=0.13u $ as xhead1
-xp2 out mid top2 vdd sg13_lv_pmos w=1.2u l=0.13u $ as xp1
-xn2 out mid foot2 vss sg13_lv_nmos w=0.6u l=0.13u $ as xn1
-xfoot2 foot2 vctrl vss vss sg13_lv_nmos w=6u l=1u $ as xfoot1
+xhead2 top2 vp vdd vdd sg13_lv_pmos w=14u l=0.13u $ as xhead1
+xp2 out mid top2 vdd sg13_lv_pmos w=2.4u l=0.13u $ as xp1
+xn2 out mid foot2 vss sg13_lv_nmos w=1.2u l=0.13u $ as xn1
+xfoot2 foot2 vctrl vss vss sg13_lv_nmos w=12u l=1u $ as xfoot1
 
-* The short head devices see less drain voltage in the cell than the replica diode does, so they are made 1.4x
-* wider than the nmos ratio (3x) to keep rise and fall within 3% at tt over every code.
+* The drawn wiring adds about 6 fF to mid and 4 fF to the tap, which made code 0 take 1.8 periods at slow_cold with
+* the first sizes. Code 0 must stay under 1.25 periods there, so the feet, heads and core were widened together until
+* the core no longer shared the edge with the starve devices. The short heads see less drain voltage in the cell than
+* the replica diode does, so they are made wider than the feet's ratio to the replica (3x).
 
 * range bank on the inner node
 xs0n mid bank0 load0 vss sg13_lv_nmos w=0.3u l=0.13u $ pmos twice the nmos so both edges see the load alike
 xs0p mid bank0b load0 vdd sg13_lv_pmos w=0.6u l=0.13u $ as xs0n
-xc0a load0 vss cap_cmim w=1.8u l=1.8u $ 5.2 fF unit, about 1.22x per code step at tt against 1.28
+xc0a load0 vss cap_cmim w=2.4u l=2.4u $ 9 fF unit; the wiring dilutes each step, and 1.8 um left code 7 short at fast_hot
 xs1n mid bank1 load1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 $ two unit switches
 xs1p mid bank1b load1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=2 $ two unit switches
-xc1a load1 vss cap_cmim w=1.8u l=1.8u $ unit
-xc1b load1 vss cap_cmim w=1.8u l=1.8u $ unit
+xc1a load1 vss cap_cmim w=2.4u l=2.4u $ unit
+xc1b load1 vss cap_cmim w=2.4u l=2.4u $ unit
 xs2n mid bank2 load2 vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ four unit switches
 xs2p mid bank2b load2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ four unit switches
-xc2a load2 vss cap_cmim w=1.8u l=1.8u $ unit
-xc2b load2 vss cap_cmim w=1.8u l=1.8u $ unit
-xc2c load2 vss cap_cmim w=1.8u l=1.8u $ unit
-xc2d load2 vss cap_cmim w=1.8u l=1.8u $ unit
+xc2a load2 vss cap_cmim w=2.4u l=2.4u $ unit
+xc2b load2 vss cap_cmim w=2.4u l=2.4u $ unit
+xc2c load2 vss cap_cmim w=2.4u l=2.4u $ unit
+xc2d load2 vss cap_cmim w=2.4u l=2.4u $ unit
 
 .ends dline_cell

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was taken.
+Each entry is a failure met while the macro was designed, drawn and verified, with its cause and the fix that was taken.
 
 Charge pump and detector
 ------------------------
@@ -57,6 +57,15 @@ Slow vref start-up
    The self-biased replica that gives vref took more than 350 ns to settle at slow_cold. It was made stronger once,
    and the registers first use vref over 500 ns after the supply ramp.
 
+Line 1.8 times slower once drawn
+   The first drawn cell carried about 10 fF of wiring on mid, whose Metal2 track ran most of the cell's height 0.23 um
+   from the foot and head tracks, and about 4 fF on the tap, against some 8 fF of devices. The extracted line kept
+   code 0 at 0.87 periods at tt, and with such loads added to the schematic code 0 took 1.8 periods at slow_cold,
+   against the 1.25 allowed. The rows were rearranged so that mid runs 10.8 um with 0.8 um to each neighbour
+   (6.35 fF), and the feet, heads and core were widened (6 to 12 um, 8.4 to 14 um, 1.2/0.6 to 2.4/1.2 um) until the
+   core no longer shared the edge with the starve devices. The wiring dilutes each bank step, so the unit grew from
+   1.8 to 2.4 um to keep code 7 near 0.9 periods at fast_hot.
+
 Hit registers and hit driver
 ----------------------------
 
@@ -80,8 +89,34 @@ Slow vp pole at slow_cold
    through vp, so the second cycle after a reference kick moved as much as the first (kick ratio 1.00 against 0.9).
    The replica was doubled, which gave 0.70 in the lock deck at slow_cold.
 
+Drawn line
+----------
+
+TopMetal1 notches with a larger unit
+   With the 2.4 um bank unit the kit's capacitor cell draws its top plate 0.06 um beyond the MIM, one grid step more
+   than the strip that joins a bit's units, and DRC found 0.01 um notches between units. The strip now takes its rim
+   from the kit cell.
+
+Ground vias off the decoupling plate
+   When the cell grew taller, the column of Via4 that ties the ground rail to the Metal5 plates ran below the vref
+   decoupling's bottom plate and broke the Metal5 enclosure rule. The column now starts on that plate.
+
 Benches and co-simulation
 -------------------------
+
+Trim search stopped at slow_cold on the extracted line
+   Three faults showed on the first extracted run. The operating point did not converge at slow_cold, because the
+   bank's load nodes behind off switches float at -10 C, so the deck sets 100 Gohm shunts. The first trial's sample
+   instant fell after the end of its window when refd came 1 ns after the reference edge, so the window now runs
+   3 ns past the period. At fast_hot the secant search reached its target exactly, and the next step divided by the
+   zero difference of two equal delays, so a converged step now keeps its control.
+
+Hit clusters off the tap crossings
+   The lock deck first loaded each tap with grounded input devices, unlike the registers, and the hit clusters placed
+   from its tap times landed 18 to 44 ps after their crossings at tt. The taps now carry the registers' own idle
+   input network, and the clusters are placed from the eight cycles after the flag, when the loop no longer moves
+   the line after the reference kick. On the extracted first-cut line at tt five hits landed within 5 ps of a
+   crossing.
 
 Conversion phase started 330 ps off lock
    The conversion phase first started from a supply ramp with vctrl set to the lock phase's value. While the supply

@@ -10,17 +10,17 @@ import gdstk
 # (w, l, fingers drawn); drawn fingers may differ from the schematic's ng, since LVS merges parallel fingers
 SIZES = {
     # delay cell
-    "xhead": (8.4, 0.13, 4),
-    "xp": (1.2, 0.13, 1),
-    "xn": (0.6, 0.13, 1),
-    "xfoot": (6.0, 1.0, 2),
+    "xhead": (14.0, 0.13, 4),
+    "xp": (2.4, 0.13, 2),
+    "xn": (1.2, 0.13, 1),
+    "xfoot": (12.0, 1.0, 2),
     "xs0n": (0.3, 0.13, 1),
     "xs0p": (0.6, 0.13, 1),
     "xs1n": (0.6, 0.13, 2),
     "xs1p": (1.2, 0.13, 2),
     "xs2n": (1.2, 0.13, 4),
     "xs2p": (2.4, 0.13, 4),
-    "xc": (1.8, 1.8),
+    "xc": (2.4, 2.4),
     # input mux and its dummy
     "xpa": (2.0, 0.13, 2),
     "xpr": (2.0, 0.13, 2),
@@ -143,12 +143,16 @@ def um(value):
 
 
 class Transistor:
-    """A kit MOS PCell with its straps: sources to a bar below, drains to a bar above, gates to a pad at the left."""
+    """A kit MOS PCell with its straps: sources to a bar below, drains to a bar above, gates to a pad at the left.
 
-    def __init__(self, sheet, cells, name, kind, x0, y0):
+    A flipped device has its gate pad and drain bar below and its source bar above; the PCell is symmetric, so only
+    the straps change.
+    """
+
+    def __init__(self, sheet, cells, name, kind, x0, y0, flip=False):
         w, l, fingers = sizes(name)
         self.sheet = sheet
-        self.x0, self.y0, self.l, self.fingers = x0, y0, l, fingers
+        self.x0, self.y0, self.l, self.fingers, self.flip = x0, y0, l, fingers, flip
         self.finger = w / fingers
         self.pitch = l + 0.38
         self.width = 0.3 + fingers * self.pitch
@@ -157,9 +161,9 @@ class Transistor:
         odd = [self.strip(i) for i in range(1, fingers + 1, 2)]
         self.drain_reach = [odd[0] - 0.07, odd[-1] + 0.23]
         self.gate_x = x0 - 0.28
-        self.gate_y = y0 + self.finger + 0.22
-        self.source_y = y0 - 0.325
-        self.drain_y = y0 + self.finger + 0.325
+        below, above = y0 - 0.325, y0 + self.finger + 0.325
+        self.gate_y = y0 - 0.22 if flip else y0 + self.finger + 0.22
+        self.source_y, self.drain_y = (above, below) if flip else (below, above)
         self.top = y0 + self.finger + 0.47
 
     def strip(self, i):
@@ -176,16 +180,17 @@ class Transistor:
 
     def finish(self):
         sheet, y0, f = self.sheet, self.y0, self.finger
+        below = (y0 - 0.47, y0 + min(f, 0.3), y0 - 0.47, y0 - 0.18)
+        above = (y0 + f - min(f, 0.3), y0 + f + 0.47, y0 + f + 0.18, y0 + f + 0.47)
+        source, drain = (above, below) if self.flip else (below, above)
         for i in range(self.fingers + 1):
-            x = self.strip(i)
-            if i % 2 == 0:
-                sheet.rect(M1, x, y0 - 0.47, x + 0.16, y0 + min(f, 0.3))
-            else:
-                sheet.rect(M1, x, y0 + f - min(f, 0.3), x + 0.16, y0 + f + 0.47)
-        sheet.rect(M1, self.source_reach[0], y0 - 0.47, self.source_reach[1], y0 - 0.18)
-        sheet.rect(M1, self.drain_reach[0], y0 + f + 0.18, self.drain_reach[1], y0 + f + 0.47)
+            side = source if i % 2 == 0 else drain
+            sheet.rect(M1, self.strip(i), side[0], self.strip(i) + 0.16, side[1])
+        sheet.rect(M1, self.source_reach[0], source[2], self.source_reach[1], source[3])
+        sheet.rect(M1, self.drain_reach[0], drain[2], self.drain_reach[1], drain[3])
         last = self.x0 + 0.34 + self.l + (self.fingers - 1) * self.pitch
-        sheet.rect(POLY, self.x0 - 0.43, y0 + f + 0.07, last, y0 + f + 0.37)
+        poly = (y0 - 0.37, y0 - 0.07) if self.flip else (y0 + f + 0.07, y0 + f + 0.37)
+        sheet.rect(POLY, self.x0 - 0.43, poly[0], last, poly[1])
         sheet.square(CONT, self.gate_x, self.gate_y, 0.16)
         sheet.square(M1, self.gate_x, self.gate_y, 0.31)
 
@@ -242,8 +247,9 @@ class DelayCell:
     """One starved cell with its range bank.
 
     Rows from the substrate rail up: the two feet, the NMOS bank switches, the NMOS core, then in the well the PMOS
-    core, the PMOS bank switches and the two heads. Each local net runs on one vertical Metal2 track, and each gate
-    that the whole line shares runs on a Metal3 bus at its row's gate pad. The bank capacitors sit over the cell.
+    core (flipped, so that its gates and drains face the NMOS core), the PMOS bank switches and the two heads. Each
+    local net runs on one vertical Metal2 track, and each gate that the whole line shares runs on a Metal3 bus at its
+    row's gate pad. The bank capacitors sit over the cell.
     """
 
     ROWS = [
@@ -260,6 +266,15 @@ class DelayCell:
         [("xhead", "pmos", "vp")],
         [("xhead", "pmos", "vp")],
     ]
+    FLIPPED = {6}
+
+    # track columns: the gate pads at the left, load0, load1, foot1 and top1, mid, foot2 with out and top2, load2;
+    # mid keeps 0.8 um to its neighbours, which each run along only one half of it
+    LEFT = 0.5
+    SIDE1 = 0.68 + 2 * 0.43
+    MID = SIDE1 + 0.8
+    SIDE2 = MID + 0.8
+    LOADS = (0.68, 0.68 + 0.43, SIDE2 + 0.43)
 
     def __init__(self, cells):
         self.sheet = Sheet("dline_cell")
@@ -267,25 +282,24 @@ class DelayCell:
         self.unit = mim(cells["cmim_xc"])
         widest = max(width(name) for row in self.ROWS for name, _, _ in row[:1])
         second = max(width(name) for name in ("xn", "xp"))
-        # The three load tracks sit left of the second core devices' gate pads, and the tap runs beside the
+        # The next cell's gate pads keep a track's space from the rightmost load, and the tap runs beside the
         # capacitor column, out of the Metal5 plate.
-        self.pitch = snap(max(widest + 0.74, second + 2.94, 3.44, self.unit[0] + 2.0) + 0.02)
+        rightmost = max(self.LOADS) + 0.43 - self.LEFT + 0.28
+        self.pitch = snap(max(widest + 0.74, self.MID + 0.28 + second + 0.3, rightmost, self.unit[0] + 2.0) + 0.02)
         self.build()
 
     def build(self):
         sheet, cells, pitch = self.sheet, self.cells, self.pitch
-        left = 0.5
+        left = self.LEFT
         self.buses = []
-        second = max(width(name) for name in ("xn", "xp"))
         rows, y0 = [], 0.95
-        for row in self.ROWS:
+        for number, row in enumerate(self.ROWS):
             finger = max(sizes(name)[0] / sizes(name)[2] for name, _, _ in row)
+            flip = number in self.FLIPPED
             placed = []
             for index, (name, kind, bus) in enumerate(row):
-                if index == 0:
-                    placed.append(Transistor(sheet, cells, name, kind, left, y0))
-                else:
-                    placed.append(Transistor(sheet, cells, name, kind, pitch - 0.29 - second, y0))
+                x0 = left if index == 0 else self.MID + 0.28
+                placed.append(Transistor(sheet, cells, name, kind, x0, y0, flip))
                 if bus:
                     self.buses.append((bus, placed[-1]))
             rows.append(placed)
@@ -294,30 +308,25 @@ class DelayCell:
         self.nwell_bottom = (n1.y0 + n1.finger + p1.y0) / 2
         self.height = snap(max(head2.top + 0.77, bank_height(self.unit[1]) + 1.8))
 
-        # tracks
+        # tracks; the switches meet mid on their sides nearer the core
         x_in = n1.gate_x
-        x_mid = n2.gate_x
-        x_foot1 = x_mid - 0.43
-        x_load = [x_mid - 1.72, x_mid - 1.29, x_mid - 0.86]
-        x_foot2 = n2.strip(0) + 0.08
-        x_out = n2.strip(1) + 0.08
-        x_vss = pitch - 0.5
-        x_vdd = x_load[1]
-        self.x_in, self.x_out = x_in, x_out
+        x_mid = self.MID
+        x_load = list(self.LOADS)
+        self.x_in, self.x_out = x_in, self.SIDE2
         links = [
-            ("vss", x_vss, [(None, 0.0), (foot1, "s"), (foot2, "s")]),
-            ("foot1", x_foot1, [(foot1, "d"), (n1, "s")]),
-            ("foot2", x_foot2, [(foot2, "d"), (n2, "s")]),
-            ("load2", x_load[2], [(s2n, "s"), (s2p, "s")]),
-            ("load1", x_load[1], [(s1n, "s"), (s1p, "s")]),
-            ("load0", x_load[0], [(s0n, "s"), (s0p, "s")]),
+            ("vss", x_mid, [(None, 0.0), (foot1, "s"), (foot2, "s")]),
+            ("foot1", self.SIDE1, [(foot1, "d"), (n1, "s")]),
+            ("foot2", self.SIDE2, [(foot2, "d"), (n2, "s")]),
+            ("load2", x_load[2], [(s2n, "s"), (s2p, "d")]),
+            ("load1", x_load[1], [(s1n, "s"), (s1p, "d")]),
+            ("load0", x_load[0], [(s0n, "s"), (s0p, "d")]),
             ("mid", x_mid, [(s2n, "d"), (s1n, "d"), (s0n, "d"), (n1, "d"), (n2, "g"), (p1, "d"), (p2, "g"),
-                            (s0p, "d"), (s1p, "d"), (s2p, "d")]),
+                            (s0p, "s"), (s1p, "s"), (s2p, "s")]),
             ("in", x_in, [(n1, "g"), (p1, "g")]),
-            ("out", x_out, [(n2, "d"), (p2, "d")]),
-            ("top1", x_foot1, [(p1, "s"), (head1, "d")]),
-            ("top2", x_foot2, [(p2, "s"), (head2, "d")]),
-            ("vdd", x_vdd, [(head1, "s"), (head2, "s"), (None, self.height - 0.3)]),
+            ("out", self.SIDE2, [(n2, "d"), (p2, "d")]),
+            ("top1", self.SIDE1, [(p1, "s"), (head1, "d")]),
+            ("top2", self.SIDE2, [(p2, "s"), (head2, "d")]),
+            ("vdd", x_mid, [(head1, "s"), (head2, "s"), (None, self.height - 0.3)]),
         ]
         self.tracks = {}
         for net, x, ports in links:
@@ -344,18 +353,21 @@ class DelayCell:
             sheet.via(1, 3, device.gate_x, device.gate_y)
             sheet.rect(M3, 0, device.gate_y - 0.1, pitch, device.gate_y + 0.1)
 
-        # input and output pads for the links between cells
-        low, high = self.tracks["in"][1:]
-        self.y_link = snap(low + 0.2)
+        # input and output pads for the links between cells, in the gap between the core rows; the input track
+        # reaches on past the PMOS gate for the line input of the first cell
+        low, high = self.tracks["out"][1:]
+        self.y_link = snap((low + high) / 2)
         self.y_line = snap(self.y_link + 0.6)
-        assert self.y_line + 0.3 < high, "the core rows leave no room for the line input"
+        assert self.y_line + 0.6 < s0p.gate_y, "the core rows leave no room for the line input"
+        sheet.track(M2, x_in, self.tracks["in"][2], self.y_line)
         sheet.via(2, 3, x_in, self.y_link)
         sheet.rect(M3, x_in - 0.145, self.y_link - 0.1, x_in + 0.6, self.y_link + 0.1)
-        self.x_tap = pitch - 0.4
-        sheet.via(2, 3, x_out, self.y_link)
+        self.x_tap = self.x_out
+        sheet.via(2, 3, self.x_out, self.y_link)
         sheet.via(3, 4, self.x_tap, self.y_link)
-        right = max(x_out, self.x_tap) + 0.145
-        sheet.rect(M3, min(min(x_out, self.x_tap) - 0.145, right - 0.74), self.y_link - 0.1, right, self.y_link + 0.1)
+        right = max(self.x_out, self.x_tap) + 0.145
+        sheet.rect(M3, min(min(self.x_out, self.x_tap) - 0.145, right - 0.74), self.y_link - 0.1, right,
+                   self.y_link + 0.1)
 
         # well
         sheet.rect(NWELL, 0, self.nwell_bottom, pitch, self.height + 0.24)
@@ -366,6 +378,9 @@ class DelayCell:
         """The bank's unit capacitors in one column over the cell, each bit landing on Metal5 below its units."""
         sheet, pitch = self.sheet, self.pitch
         across, unit = self.unit
+        # the strip covers the kit cell's own top plate, whose rim grows with the unit
+        plates = self.cells["cmim_xc"].get_polygons(layer=TM1[0], datatype=TM1[1])
+        rim = max(0.05, -min(corner[0] for polygon in plates for corner in polygon.bounding_box()))
         middle = self.x_tap - 1.0 - across / 2
         groups = [1, 0, 2]
         # The vref plate lies below the rail, so these keep half of TopMetal1's space from it.
@@ -383,7 +398,7 @@ class DelayCell:
             for count in range(BANK_UNITS[bit]):
                 sheet.place(self.cells["cmim_xc"], middle - across / 2, first + count * (unit + 0.6))
             top = first + BANK_UNITS[bit] * (unit + 0.6) - 0.55
-            sheet.rect(TM1, middle - across / 2 - 0.05, y, middle + across / 2 + 0.05, top)
+            sheet.rect(TM1, middle - across / 2 - rim, y, middle + across / 2 + rim, top)
             y = top + 1.65
         # The plate leaves the tap's wire, which keeps it a third lighter.
         holes.append(gdstk.rectangle((self.x_tap - 0.4, self.y_link - 0.6), (pitch, self.height)))
@@ -627,11 +642,13 @@ class EndBlock:
         # vss: rail, both Metal5 plates and the margin
         x = vertical["vss"]
         top.via(1, 4, x, 0.0)
-        y = -height + 1.0
+        # below the row the vias land on the decoupling's bottom plate, which a tall cell can outreach
+        bottom = max(-height, -2.4 - mim(self.cells["cmim_xcv"])[1] - 0.6) + 1.0
+        y = bottom
         while y < height - 1.0:
             top.via(4, 5, x, y)
             y += 2.0
-        top.track(M4, x, -height + 1.0, y - 2.0)
+        top.track(M4, x, bottom, y - 2.0)
         top.rect(M5, self.left, -1.8, 0, height)
 
         # vdd: the two well rails meet in the margin

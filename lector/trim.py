@@ -25,8 +25,8 @@ EDGE = 150e-12
 FIRST = 1e-9
 WAVE = 2
 SECANT_STEPS = 5
-STOP = FIRST + (WAVE + 0.5) * PERIOD
-TRIAL_STOP = FIRST + PERIOD + 1e-9
+STOP = FIRST + (WAVE + 1) * PERIOD
+TRIAL_STOP = FIRST + PERIOD + 3e-9
 TAPS = [f"tap{k}" for k in range(1, measure.TAPS + 1)]
 RESULT = re.compile(r"^(flushed|trial|mid|lock|tap)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
