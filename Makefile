@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 2
 BUILD := build/rtl
 IVERILOG := iverilog -g2012
 
 SETUP := build/setup.done
 
-.PHONY: all setup rtl tdc tables test signoff clean
+.PHONY: all setup rtl tdc tables test signoff crossings clean
 
 all: rtl
 
@@ -39,13 +40,19 @@ tables: $(SETUP)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/dline.toml
 	signoff run signoff/lector.toml
+
+# outside CI: the shortest bench of each block at the crossings of the ranges, on the extracted line
+crossings: rtl layout
+	signoff extract signoff/dline.toml dline
+	$(PYTHON) -m lector.crossings --jobs $(JOBS) --line build/extracted/dline.spice
 
 clean:
 	rm -rf build
 
+# the drawn delay line; phony, so that a changed size table is never checked against a stale GDS
 .PHONY: layout
-layout:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+layout: $(SETUP)
 	$(PYTHON) layout/dline.py build/layout/dline.gds

@@ -1,4 +1,4 @@
-"""Runs outside CI at the crossings of the specification's ranges: python3 -m lector.crossings [--jobs 2]
+"""Runs outside CI at the crossings of the specification's ranges: python3 -m lector.crossings [--jobs 2] [--line F]
 
 Each crossing runs the trim bench of the line, the precharge bench, every block bench and the lock deck of the tdc
 bench, each in a folder of its own under build/runs/crossings. The figures that a row of the specification or of the
@@ -6,6 +6,7 @@ project bounds are judged against it; every other figure is printed as it came.
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -13,6 +14,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import spice
+
+# the blocks besides the line that the staged benches include
+LEAVES = ["refin", "pfd", "chargepump", "hitdrv", "hitreg"]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)")
 
@@ -63,13 +67,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lector.crossings")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="*", default=list(spice.CROSSINGS))
+    parser.add_argument("--line", help="the extracted line (signoff extract signoff/dline.toml dline), which the "
+                                       "staged benches then simulate in place of the line's schematic")
     args = parser.parse_args(argv)
     base = spice.ROOT / "build" / "runs" / "crossings"
+    environment = dict(os.environ)
+    if args.line:
+        line = Path(args.line).resolve()
+        if not line.is_file():
+            parser.error(f"there is no extracted line {line}")
+        # the kit's cells come last, as signoff's netlist gives the tdc bench its buffers
+        cells = [line] + [spice.ROOT / "circuit" / f"{leaf}.sp" for leaf in LEAVES] + [spice.pdk_root() / spice.KIT_CELLS]
+        base.mkdir(parents=True, exist_ok=True)
+        netlist = base / "cells.spice"
+        netlist.write_text("".join(f".include {path}\n" for path in cells))
+        environment["SIGNOFF_NETLIST"] = str(netlist)
     work = [(name, label, command) for name in args.only for label, command in jobs(name, base / name)]
 
     def execute(item):
         name, label, command = item
-        done = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True, check=False)
+        done = subprocess.run(command, cwd=spice.ROOT, env=environment, capture_output=True, text=True, check=False)
         return name, label, done.returncode, done.stdout + done.stderr
 
     report, failures = [], 0
