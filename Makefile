@@ -6,7 +6,7 @@ IVERILOG := iverilog -g2012
 
 SETUP := build/setup.done
 
-.PHONY: all setup rtl tdc tables test signoff crossings clean
+.PHONY: all setup rtl tdc tables test signoff crossings mismatch clean
 
 all: rtl
 
@@ -48,6 +48,11 @@ signoff: rtl layout
 crossings: rtl layout
 	signoff extract signoff/dline.toml dline
 	$(PYTHON) -m lector.crossings --jobs $(JOBS) --line build/extracted/dline.spice
+
+# outside CI: eight mismatch seeds at tt of the line, the pump's mid tap and the register, on the extracted line
+mismatch: rtl layout
+	signoff extract signoff/dline.toml dline
+	$(PYTHON) -m lector.mismatch --seeds 1-8 --jobs $(JOBS) --line build/extracted/dline.spice
 
 clean:
 	rm -rf build

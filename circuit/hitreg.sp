@@ -1,7 +1,7 @@
 .subckt hitreg vdd vss clk in vref q
 
 * input pair and tail
-xtail tail clk vss vss sg13_lv_nmos w=2u l=0.13u ; three times the pair so the tail node drops to about 20 mV (gmid_nmos_tt, l 0.13, vgs 1.2)
+xtail tail clk vss vss sg13_lv_nmos w=1.5u l=0.13u ; 2.4 times the pair, the tail node still falls to about 20 mV within 30 ps of clk; 2 um gave no earlier sampling, and the saving offsets part of the late inverters' clock load
 xin sidein in tail vss sg13_lv_nmos w=0.62u l=0.13u ; 0.62 of the 1 um tap gate budget, the rest goes to xdin; 11 uA at vgs 0.6 (gmid_nmos_tt, l 0.13, vgs 0.6: 18.4 uA/um, gm/id 10.4)
 xref sideref vref tail vss sg13_lv_nmos w=0.62u l=0.13u ; matches xin
 
@@ -12,20 +12,23 @@ xpin outin outref vdd vdd sg13_lv_pmos w=1u l=0.13u ; as xnin, from the pmos sid
 xpref outref outin vdd vdd sg13_lv_pmos w=1u l=0.13u ; matches xpin
 
 * precharge
-xcin outin clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; resets the output in well under the 2 ns low phase (gmid_pmos_tt, l 0.13, vgs 1.19: 170 uA/um)
-xcref outref clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; matches xcin
-xsin sidein clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; resets the side node too, so no memory of the last decision is left
-xsref sideref clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matches xsin
+xcin outin clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; resets the output in well under the 2 ns low phase (reset_ps of the block bench), with less load on clk (gmid_pmos_tt, l 0.13, vgs 1.19: 170 uA/um)
+xcref outref clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matches xcin
+xsin sidein clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; resets the side node too, so no memory of the last decision is left; minimum width, as it fights xbin until late falls
+xsref sideref clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; matches xsin
 
 * late clock
 * With vref at vdd/2 the pair carries only about 11 uA, too little to drive the latch, so late grounds both side
-* nodes and the latch regenerates on its own current. The register samples its tap about 80 ps after clk at tt
-* (178 ps with a 200 ps late), and that delay adds straight to every hit's decode error, so late is kept short.
-xlatep1 late_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; fast reset of late when clk falls, so precharge and bypass barely overlap
-xlaten1 late_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; short delay: the pair integrates only until late, so late sets the sampling instant
-xlatep2 late late_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; twice the nmos, as the kit inverter ratio
+* nodes and the latch regenerates on its own current. The pair integrates from the tail's turn-on until late, so
+* the register samples its tap midway, and that delay adds straight to every hit's decode error. The first inverter
+* is skewed low and the second high, so late rises about 40 ps after clk at tt and the tap is sampled about 45 ps
+* after clk (67 ps at slow_cold, aperture_ps of the block bench). A shorter window leaves less gain ahead of the
+* latch, whose mismatch then dominates the input offset, so late is not made earlier still.
+xlatep1 late_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ; fast reset of late when clk falls, so precharge and bypass barely overlap; 0.5 um cost 10 fJ a cycle in that overlap
+xlaten1 late_b clk vss vss sg13_lv_nmos w=2u l=0.13u ; twice xlatep1, so late_b falls early in the rising clk edge; late sets the sampling instant
+xlatep2 late late_b vdd vdd sg13_lv_pmos w=3u l=0.13u ; six times the nmos, so late rises as soon as late_b starts to fall, into xbin, xbref and the dummies
 xlaten2 late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; fast fall of late
-xbin sidein late vss vss sg13_lv_nmos w=0.5u l=0.13u ; grounds the side node within about 50 ps (gmid_nmos_tt, l 0.13, vgs 1.2)
+xbin sidein late vss vss sg13_lv_nmos w=0.5u l=0.13u ; grounds the side node within about 50 ps (gmid_nmos_tt, l 0.13, vgs 1.2); 1 um sampled 5 ps sooner but raised the input offset by a third
 xbref sideref late vss vss sg13_lv_nmos w=0.5u l=0.13u ; matches xbin
 
 * kickback neutralization

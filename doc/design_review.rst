@@ -125,3 +125,84 @@ Findings of the second review
        the count latched on the falling edge.
      - tdc prints code0_offset_ps and the hit clock delays, and coarse_errors (a row of the project's own, coarse_select)
        over hits that include a cluster across the wrap.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut, with every block on schematics, was read as a design review together with its runs. The repairs below
+were made before and while the line was drawn. Where a target of the fix is not reached, the README's results give the
+best figure and doc/failures.rst the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tdc bench took 49 to 58 CPU minutes a corner, so a 2-core CI machine running two corners at a time would
+       need about 116 minutes for it alone, against CI's 120-minute limit.
+     - high
+     - ``set xtrtol=7`` keeps the analog trtol under co-simulation (checked once against trtol 1 on a whole tt run),
+       the conversion deck packs its hits and keeps a four-period idle window, and the lock deck kicks the reference
+       one period after the flag's eight cycles. Target: 30 CPU minutes a corner on the extracted line, 200 for CI.
+     - tdc prints cpu_minutes at every corner; the README records the whole of ``time bash .ci/run``.
+   * - R2
+     - Idle power at tt was 568 uW against 600 with the pump steering 150 uA, because the line's delay gain was only
+       13 to 25 ns/V on 4.9 pF of starve gates, and extraction adds capacitance to every cell.
+     - high
+     - Not reached. A cell with short starve devices in moderate inversion loses the corner range that the long
+       devices give (the kit's current per um at the mid tap spreads 3.4 times from slow_cold to fast_hot at
+       l = 1 um and 7.8 times at l = 0.25 um), and the drawn wiring forced wider feet. Targets (Icp 50 uA, idle
+       480 uW, kick ratio 0.72) stand as unmet targets with their attempts.
+     - tdc.idle_power_uw, power_without_logic_uw and kick_ratio at every corner.
+   * - R3
+     - The register sampled its tap about 80 ps after its clock at tt and 150 ps at slow_cold, and the worst hit
+       error at slow_cold was 0.96 LSB.
+     - high
+     - The late clock's inverters are skewed so that late rises about 40 ps after clk, which moves the sampling
+       instant to about 43 ps at tt and 62 ps at slow_cold (block bench). Target: worst error 0.8 LSB.
+     - aperture_ps of the register's block bench; tdc.max_error_lsb at every corner.
+   * - R4
+     - The lock deck loaded each tap with grounded input devices, so the hit clusters landed 18 to 44 ps from their
+       crossings.
+     - medium
+     - The lock deck's taps carry the registers' own idle input network, generated from the register's netlist, and
+       the clusters are placed from the eight cycles after the flag.
+     - The project's row hits_near_taps (at least 4) at every corner.
+   * - R5
+     - The mid tap fell and settled about 300 ns after the supply ramp while the pump's bias slewed, and the residual
+       was taken against the moving tap.
+     - medium
+     - The residual is now vctrl as the first trial starts less the mid tap at the release. Target: 5 mV at every
+       corner.
+     - tdc.precharge_residual_mv at every corner; benches/precharge.sp over eight seeds.
+   * - R6
+     - The register's input offset was estimated at 19 mV sigma and never simulated.
+     - medium
+     - The offset bench finds each register's decision point and gives it in mV, ps and LSB.
+     - benches/hitreg_offset.sp through ``python3 -m lector.offset``, eight seeds at tt (``make mismatch``).
+   * - R7
+     - vref was still 35 mV from its final value 350 ns after the supply ramp at tt.
+     - medium
+     - The lock deck prints vref's distance from its final value at the flag. Target: 5 mV at every corner.
+     - tdc.vref_at_flag_mv at every corner.
+   * - R8
+     - A failed operating point silently became a transient one in the conversion deck.
+     - medium
+     - The conversion deck fails when its log shows a fallback or a failed stepping method, and checks vctrl, vref,
+       the code and every tap running before the idle window ends.
+     - tests/test_measure.py on tests/cases/op_fallback.log and op_clean.log; tdc at every corner.
+   * - R9
+     - ``make test`` stopped at 'No module named pytest' in a fresh clone.
+     - medium
+     - Every make target installs the packages that it uses (``make setup``), and CI sets up through make.
+     - .ci/run
+   * - R10
+     - The tdc bench stopped its own decks on wall-clock limits.
+     - medium
+     - The decks carry no wall-clock limit. Signoff's bench minutes is the one time-out.
+     - the tdc bench at every corner in CI

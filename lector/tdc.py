@@ -31,6 +31,8 @@ GAP = 2.3e-9
 READ_AFTER = 2.0e-9
 NEAR_TAP = 5e-12
 IDLE_CYCLES = 8
+# the conversion deck's idle window, short because the whole macro costs about 3.5 s of CPU per simulated ns
+CONVERSION_IDLE_CYCLES = 4
 SEED = 20261221
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -132,8 +134,8 @@ class Bench:
     # lock phase
 
     def lock(self):
-        t_en, t_stop = 40e-9, 1040e-9
-        t_kick = 1e-9 + 98 * PERIOD
+        t_en, t_stop = 40e-9, 990e-9
+        t_kick = 1e-9 + 93 * PERIOD
         ref_edges, source = self.reference(1e-9, t_stop + PERIOD, t_kick)
         parameters = {"t_ramp": 20e-9, "t_edge": EDGE, "period": PERIOD, "t_en": t_en,
                       "t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12}
@@ -256,7 +258,7 @@ class Bench:
         return schedule
 
     def conversion(self, locked, delays):
-        t_idle, t_hits = 40e-9, 123e-9
+        t_idle, t_hits = 40e-9, 83e-9
         ref_edges, _ = self.reference(1e-9, 500e-9, -1)
         schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
         t_en_fall = schedule[-1][0] + READ_AFTER + 3e-9
@@ -295,15 +297,15 @@ class Bench:
         code = sum(int(np.interp(t_idle, pins["time"], pins[f"bank{bit}"]) > half) << bit for bit in range(3))
         if code != locked["code"]:
             raise MeasureError(f"the bank holds code {code}, not the lock phase's {locked['code']}")
-        idle_end = t_idle + IDLE_CYCLES * PERIOD
-        stalled = [name for name, rises in tap_rises.items() if sum(t_idle <= time <= idle_end for time in rises) < IDLE_CYCLES - 1]
+        idle_end = t_idle + CONVERSION_IDLE_CYCLES * PERIOD
+        stalled = [name for name, rises in tap_rises.items() if sum(t_idle <= time <= idle_end for time in rises) < CONVERSION_IDLE_CYCLES - 1]
         if stalled:
             raise MeasureError(f"taps {', '.join(stalled)} do not run in the idle window")
 
         # idle window: phase error and power
-        errors = measure.phase_errors(tap1, tap32, t_idle, IDLE_CYCLES)
+        errors = measure.phase_errors(tap1, tap32, t_idle, CONVERSION_IDLE_CYCLES)
         self.figure("phase_error_conversion_ps", float(np.mean(errors)) * 1e12)
-        idle = measure.mean_power(pins["time"], supply, self.vdd, t_idle, t_idle + IDLE_CYCLES * PERIOD)
+        idle = measure.mean_power(pins["time"], supply, self.vdd, t_idle, t_idle + CONVERSION_IDLE_CYCLES * PERIOD)
         self.figure("idle_power_uw", idle * 1e6)
 
         # hits
