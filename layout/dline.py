@@ -10,7 +10,7 @@ import gdstk
 # (w, l, fingers drawn); drawn fingers may differ from the schematic's ng, since LVS merges parallel fingers
 SIZES = {
     # delay cell
-    "xhead": (14.0, 0.13, 4),
+    "xhead": (16.8, 0.13, 4),
     "xp": (2.4, 0.13, 2),
     "xn": (1.2, 0.13, 1),
     "xfoot": (12.0, 1.0, 2),
@@ -34,8 +34,8 @@ SIZES = {
     "xbp": (1.0, 0.13, 1),
     "xbn": (0.5, 0.13, 1),
     # replica bias and vref
-    "xrn": (4.0, 1.0, 4),
-    "xrp": (4.0, 0.13, 4),
+    "xrn": (5.0, 1.0, 4),
+    "xrp": (5.0, 0.13, 4),
     "xvh": (1.4, 0.13, 2),
     "xvp": (0.6, 0.13, 1),
     "xvn": (0.3, 0.13, 1),

@@ -154,3 +154,16 @@ def operating_point_faults(log):
     if not log or not log.strip():
         raise MeasureError("the simulator's log is empty")
     return [line.strip() for line in log.split("\n") if any(word in line.lower() for word in FALLBACK)]
+
+
+def circular_mean(values, period):
+    """Mean of times read modulo period, taken on the circle so that samples either side of the wrap average near
+    it, not half a period away. The result lies in [0, period)."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("a circular mean needs one or more finite samples")
+    phases = np.exp(2j * np.pi * values / period)
+    total = phases.mean()
+    if abs(total) < 1e-9:
+        raise MeasureError("the samples spread evenly around the period and have no mean")
+    return float((np.angle(total) / (2 * np.pi) * period) % period)

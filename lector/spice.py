@@ -45,6 +45,8 @@ CROSSINGS = {
     "fast_hot_low": Corner("fast_hot_low", "ff", 1.08, 85, "bcs", "bcs", "bcs"),
     "fast_wcs": Corner("fast_wcs", "ff", 1.32, 85, "wcs", "wcs", "wcs"),
     "slow_bcs": Corner("slow_bcs", "ss", 1.08, -10, "bcs", "bcs", "bcs"),
+    # at the mid tap the fast end of the line's range is cold, where the high supply meets the fast devices
+    "fast_cold_high": Corner("fast_cold_high", "ff", 1.32, -10, "bcs", "bcs", "bcs"),
 }
 
 

@@ -33,6 +33,7 @@ NEAR_TAP = 5e-12
 IDLE_CYCLES = 8
 # the conversion deck's idle window, short because the whole macro costs about 3.5 s of CPU per simulated ns
 CONVERSION_IDLE_CYCLES = 4
+RELEASE_LEAD = 0.5e-9
 SEED = 20261221
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -134,8 +135,9 @@ class Bench:
     # lock phase
 
     def lock(self):
-        t_en, t_stop = 40e-9, 990e-9
-        t_kick = 1e-9 + 93 * PERIOD
+        t_en, t_stop = 40e-9, 1030e-9
+        # the flag rises 831 ns after en at every corner, so the kick follows its eight cycles by one period
+        t_kick = 1e-9 + 97 * PERIOD
         ref_edges, source = self.reference(1e-9, t_stop + PERIOD, t_kick)
         parameters = {"t_ramp": 20e-9, "t_edge": EDGE, "period": PERIOD, "t_en": t_en,
                       "t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12}
@@ -160,10 +162,11 @@ class Bench:
         else:
             self.note("lock never rose in the lock phase")
 
-        # precharge residual: vctrl as the first trial starts, against the mid tap once settled at the release
+        # precharge residual: vctrl as the first trial starts, against the mid tap just before the release
+        # The mid tap steps as hold falls, so it is read half a nanosecond ahead of the crossing.
         try:
             trial = edges(pins, "bank2", +1)[0]
-            settled = np.interp(edges(pins, "hold", -1)[0], analog["time"], analog["mid"])
+            settled = np.interp(edges(pins, "hold", -1)[0] - RELEASE_LEAD, analog["time"], analog["mid"])
             residual = np.interp(trial, analog["time"], analog["vctrl"]) - settled
             self.figure("precharge_residual_mv", residual * 1e3)
         except (IndexError, MeasureError) as error:
@@ -217,7 +220,7 @@ class Bench:
             rises = [rise for rise in edges(taps, name, +1) if at <= rise <= at + IDLE_CYCLES * PERIOD]
             if not rises:
                 raise MeasureError(f"{name} does not rise in the cycles from the flag")
-            offsets.append(float(np.mean([(rise - measure.last_before(ref_rises, rise)) % PERIOD for rise in rises])))
+            offsets.append(measure.circular_mean([rise - measure.last_before(ref_rises, rise) for rise in rises], PERIOD))
         result["offsets"] = offsets
         self.figure("code0_offset_ps", offsets[-1] * 1e12)
         return result

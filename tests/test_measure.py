@@ -179,3 +179,20 @@ def test_operating_point_that_converged_by_gmin_stepping_passes():
 def test_operating_point_of_an_empty_log_fails(log):
     with pytest.raises(MeasureError):
         measure.operating_point_faults(log)
+
+
+def test_circular_mean_across_the_wrap():
+    period = 10e-9
+    assert measure.circular_mean([9.999e-9, 0.001e-9], period) == pytest.approx(0.0, abs=1e-15) or \
+        measure.circular_mean([9.999e-9, 0.001e-9], period) == pytest.approx(period, abs=1e-15)
+    assert measure.circular_mean([0.001e-9, 0.003e-9], period) == pytest.approx(0.002e-9, abs=1e-15)
+    assert measure.circular_mean([4e-9, 6e-9], period) == pytest.approx(5e-9, abs=1e-15)
+    assert measure.circular_mean([6e-9, 4e-9], period) == pytest.approx(5e-9, abs=1e-15)
+    assert measure.circular_mean([12e-9], period) == pytest.approx(2e-9, abs=1e-15)
+
+
+def test_circular_mean_refuses_empty_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.circular_mean([], 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.circular_mean([1e-9, float("nan")], 10e-9)
