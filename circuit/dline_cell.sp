@@ -22,16 +22,16 @@ xfoot2 foot2 vctrl vss vss sg13_lv_nmos w=12u l=1u $ as xfoot1
 * range bank on the inner node
 xs0n mid bank0 load0 vss sg13_lv_nmos w=0.3u l=0.13u $ pmos twice the nmos so both edges see the load alike
 xs0p mid bank0b load0 vdd sg13_lv_pmos w=0.6u l=0.13u $ as xs0n
-xc0a load0 vss cap_cmim w=2.4u l=2.4u $ 9 fF unit; the wiring dilutes each step, and 1.8 um left code 7 short at fast_hot
+xc0a load0 vss cap_cmim w=2.8u l=2.8u $ 12 fF unit; the wiring dilutes each step, and smaller units left code 7 short at the fast corners
 xs1n mid bank1 load1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 $ two unit switches
 xs1p mid bank1b load1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=2 $ two unit switches
-xc1a load1 vss cap_cmim w=2.4u l=2.4u $ unit
-xc1b load1 vss cap_cmim w=2.4u l=2.4u $ unit
+xc1a load1 vss cap_cmim w=2.8u l=2.8u $ unit
+xc1b load1 vss cap_cmim w=2.8u l=2.8u $ unit
 xs2n mid bank2 load2 vss sg13_lv_nmos w=1.2u l=0.13u ng=4 $ four unit switches
 xs2p mid bank2b load2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=4 $ four unit switches
-xc2a load2 vss cap_cmim w=2.4u l=2.4u $ unit
-xc2b load2 vss cap_cmim w=2.4u l=2.4u $ unit
-xc2c load2 vss cap_cmim w=2.4u l=2.4u $ unit
-xc2d load2 vss cap_cmim w=2.4u l=2.4u $ unit
+xc2a load2 vss cap_cmim w=2.8u l=2.8u $ unit
+xc2b load2 vss cap_cmim w=2.8u l=2.8u $ unit
+xc2c load2 vss cap_cmim w=2.8u l=2.8u $ unit
+xc2d load2 vss cap_cmim w=2.8u l=2.8u $ unit
 
 .ends dline_cell

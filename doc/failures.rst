@@ -64,7 +64,21 @@ Line 1.8 times slower once drawn
    against the 1.25 allowed. The rows were rearranged so that mid runs 10.8 um with 0.8 um to each neighbour
    (6.35 fF), and the feet, heads and core were widened (6 to 12 um, 8.4 to 14 um, 1.2/0.6 to 2.4/1.2 um) until the
    core no longer shared the edge with the starve devices. The wiring dilutes each bank step, so the unit grew from
-   1.8 to 2.4 um to keep code 7 near 0.9 periods at fast_hot.
+   1.8 to 2.4 um. At ff, 1.32 V and -10 C, a crossing that the corners leave out and where the mid tap is fastest,
+   code 7 then gave 0.69 periods against the 0.75 allowed, and the unit grew again to 2.8 um, which keeps the largest
+   step of the code under 1.28.
+
+Bubble from pulling rise and fall apart
+   With the heads at 14 um, 1.17 times the feet's ratio to the replica, the tap's high time grew by 3.5 LSB from tap
+   1 to tap 32 at tt, and a trailing-edge snapshot read three taps high in the low half of the period. The bank
+   loads mid alone, so any difference between head and foot current turns into a difference between rise and fall.
+   The heads went back to 1.4 times that ratio (16.8 um), and the replica grew to 5 um so that the larger load on vp
+   keeps its pole.
+
+Power of the drawn line
+   The wider cell that keeps code 0 under 1.25 periods at slow_cold on the drawn line runs at tt with code 5, 45 fF
+   of bank load on every mid node, and the idle power at tt rose from 568 uW (first cut, schematic) to 864 uW. The
+   power row stays open, see the results.
 
 Hit registers and hit driver
 ----------------------------
@@ -79,6 +93,11 @@ Decode errors past 1 LSB from the register's aperture
    its tap about 180 ps (0.57 LSB) after its clock, while the known delay is taken at the clock. The pair integrates
    until the internal late clock grounds the side nodes, and late came 200 ps after clk. With a faster late the
    aperture is about 80 ps at tt, and 1 mV still resolves in 1.31 ns at slow_cold.
+
+Input offset far over its budget
+   The offset bench gave 69 mV sigma over eight seeds at tt (23 ps, 0.074 LSB), against the plan's 5 mV. Most of
+   it comes from the latch and bypass devices, not the input pair, because the short integration window that keeps
+   the aperture under 94 ps leaves little gain ahead of the latch. With the first sizes the sigma was 53 mV.
 
 Spines 63 ps apart
    The complement branch's transmission gate was wired with gate and source swapped. With the kit's pin order
@@ -103,6 +122,15 @@ Ground vias off the decoupling plate
 
 Benches and co-simulation
 -------------------------
+
+Kick before the flag's cycles ended
+   Moving the reference kick to 931 ns to shorten the lock deck put it inside the eight cycles after the flag, which
+   rises at 871 ns (831 ns after en), so the kick ratio was not measured and the tap timing took the kick in. The kick
+   is now at 971 ns.
+
+Precharge residual read on the release step
+   The residual compared vctrl with the mid tap at the instant hold falls, where the tap steps by some 35 mV, so it
+   read 1.2, -15.2 and 16.3 mV at tt, slow_cold and fast_hot. The tap is now read 0.5 ns before the release.
 
 Trim search stopped at slow_cold on the extracted line
    Three faults showed on the first extracted run. The operating point did not converge at slow_cold, because the

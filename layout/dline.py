@@ -20,7 +20,7 @@ SIZES = {
     "xs1p": (1.2, 0.13, 2),
     "xs2n": (1.2, 0.13, 4),
     "xs2p": (2.4, 0.13, 4),
-    "xc": (2.4, 2.4),
+    "xc": (2.8, 2.8),
     # input mux and its dummy
     "xpa": (2.0, 0.13, 2),
     "xpr": (2.0, 0.13, 2),
@@ -389,7 +389,9 @@ class DelayCell:
         for bit in groups:
             landing = y + 0.82
             landings[bit] = landing
-            holes.append(gdstk.rectangle((middle - 0.56, landing - 0.56), (middle + 0.56, landing + 0.56)))
+            # a hole that would leave a plate strip narrower than Metal5's width at the cell's edge reaches the edge
+            edge = middle - 0.56 if middle - 0.56 >= 0.3 else 0.0
+            holes.append(gdstk.rectangle((edge, landing - 0.56), (middle + 0.56, landing + 0.56)))
             sheet.square(M5, middle, landing, 0.62)
             sheet.square(TV1, middle, landing, 0.42)
             sheet.square(V4, middle, landing, 0.19)

@@ -90,35 +90,59 @@ the tap slew), because each tap carries at most 1 um of gate width per register.
 
 ## The tdc bench
 
-Every transistor figure comes from one command bench, `python3 -m lector.tdc`, at each corner. A whole-macro run
-from the supply ramp would take about 110 minutes of one thread (a proxy of 1,700 PSP devices ran at about 4 s of CPU
-per simulated ns), far over the 40 minutes planned, so the bench runs three decks in turn.
+Every transistor figure of the whole macro comes from one command bench, `python3 -m lector.tdc`, at each corner. A
+whole-macro run from the supply ramp would take about 110 minutes of one thread, so the bench runs three decks in
+turn. Under signoff the line is the extracted one and every other block is a schematic with estimated wire loads,
+among them 5 fF on each tap for its run to the register banks.
 
 | Deck | Circuit | What it gives |
 |---|---|---|
 | benches/tdc_hitclock.sp | hitdrv with both banks of 32 registers | pin-to-spine delay of each hit edge, used to place the hits |
-| benches/tdc_lock.sp | refin, dline, pfd, chargepump and the search logic, with two register input devices on every tap | supply ramp, en, the search, lock, the phase error and vctrl over the 8 cycles from the flag, then one period 312.5 ps longer (kick ratio) |
-| benches/tdc_hits.sp | the whole macro, the search held locked by its co-simulation wrapper until en falls | idle power, 20 hits on both edges, power at 2 MHz, en falling |
+| benches/tdc_lock.sp | refin, dline, pfd, chargepump and the search logic, every tap loaded by the idle input network of its two registers | supply ramp, en, the search, lock, the phase error and the tap timing over the 8 cycles from the flag, then one period 312.5 ps longer (kick ratio) |
+| benches/tdc_hits.sp | the whole macro, the search held locked by its co-simulation wrapper until en falls | idle power over 4 periods, 20 hits on both edges, power at 2 MHz, en falling |
 
-The conversion deck starts from an operating point at full supply with vctrl, vref and the code taken from the lock
-deck, because the pump's steering gates drain vctrl while a ramping supply is low. Twenty of the forty hit edges are
-placed in clusters within 12 ps of four tap crossings (one of them across the wrap from code 31 to 0), and the other
-twenty are spread over the codes with a fixed seed. Every snapshot is printed with its code, known delay and error.
-The search logic draws no current in ngspice, so power leaves out its share until the flow's power report exists.
+The idle input network is generated from the register's netlist (the devices that touch its input and tail, at the
+levels they hold with the clock low). The conversion deck starts from an operating point at full supply with vctrl,
+vref and the code taken from the lock deck, because the pump's steering gates drain vctrl while a ramping supply is
+low, and it fails if that operating point fell back to a transient one. Twenty of the forty hit edges are placed in
+clusters within 12 ps of four tap crossings (one of them across the wrap from code 31 to 0), from the tap timing of
+the cycles after the flag, and the other twenty are spread over the codes with a fixed seed. Every snapshot is printed
+with its code, known delay and error. The search logic draws no current in ngspice, so power leaves out its share
+until the flow's power report exists.
+
+The analog trtol is kept at 7 under co-simulation (`set xtrtol=7`). It was checked once on a whole tt run of the
+first cut against trtol 1 (54.5 CPU minutes for the bench): with trtol 7 the lock deck took 4.5 CPU minutes and the
+conversion deck 9.9, the phase error moved from 9.4 to 7.8 ps, the kick ratio from 0.555 to 0.540, the worst hit
+error from 0.697 to 0.693 LSB and the idle power from 567.8 to 569.9 uW.
+
+## Block benches
+
+| Bench | Run | What it gives |
+|---|---|---|
+| lector/trim.py | `signoff sim signoff/dline.toml trim --corner tt` | the line alone: the three-bit search at the mid tap, delay_mid_periods, the locked control and the 32 bins |
+| benches/precharge.sp | `python3 -m lector.run benches/precharge.sp --cells chargepump,dline --corner tt` | the pump and the line from the supply ramp: precharge residual, mid tap offset, Icp and its mismatch |
+| benches/hitreg_offset.sp | `python3 -m lector.offset --corner tt --seed 1` | one register's decision point against vref, in mV, ps and LSB |
+| benches/blocks/*.sp | `python3 -m lector.run benches/blocks/hitreg_tt.sp --corner tt` | each block alone, among them the register's sampling instant (aperture_ps) |
+
+`make crossings` runs the trim, precharge, lock and block benches at the crossings of the ranges, and `make mismatch`
+runs the trim, precharge and offset benches over eight seeds at tt, both on the extracted line and outside CI.
 
 ## Commands
 
-The main job, the tdc bench at the typical corner, prints the lock figures and every decoded hit:
+The main job, the tdc bench at the typical corner with the drawn line extracted, prints the lock figures and every
+decoded hit:
 
-    make rtl && python3 -m lector.tdc --corner tt
+    make rtl layout && signoff sim signoff/lector.toml tdc --corner tt
 
-The tests, then sign-off of every configuration, as CI runs them:
+The tests, then sign-off of both configurations, as CI runs them:
 
-    make test && signoff run signoff/lector.toml
+    make test && make signoff
 
-`signoff` is a tool the project needs: it is installed on the project's machines and is not part of this repository.
-Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the list of open items in `signoff/pending`, which CI prints.
+Each make target installs the Python packages that it uses. `signoff` is a tool the project needs: it is installed on
+the project's machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which
+CI prints.
 
 The tools used are ngspice with the kit's OSDI models, Icarus Verilog for the search logic (run inside ngspice through
-d_cosim), Python 3.11 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+d_cosim), KLayout's Python module with gdstk for the layout, Magic and netgen through signoff, Python 3.11 with NumPy
+and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
