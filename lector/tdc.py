@@ -275,7 +275,7 @@ class Bench:
 
         extra = source + pwl("vhit_pin hit_src", hit_points) + pwl("ven_pin en_src", en_points)
         extra += f'.model search_logic d_cosim simulation="ivlng" sim_args=["./search_locked.vvp", "+code={locked["code"]}"] delay=1p\n'
-        parameters = {"t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12, "vctrl_start": locked["vctrl"], "vref_start": locked["vref"],
+        parameters = {"t_step": 10e-12, "t_stop": t_stop, "t_max": 20e-12, "vctrl_start": locked["vctrl"], "vref_start": locked["vref"],
                       "code": locked["code"]}
         deck = self.prepare("hits", "tdc_hits.sp", parameters, extra)
         self.simulate(deck)

@@ -28,7 +28,7 @@ SECANT_STEPS = 5
 STOP = FIRST + (WAVE + 1) * PERIOD
 TRIAL_STOP = FIRST + PERIOD + 3e-9
 TAPS = [f"tap{k}" for k in range(1, measure.TAPS + 1)]
-RESULT = re.compile(r"^(flushed|trial|mid|lock|tap)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+RESULT = re.compile(r"^(flushed|trial|mid|lock|tap|high)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 def bank_lines(name, indent):
@@ -166,13 +166,17 @@ def deck(vdd):
     for index, tap in enumerate(TAPS, 1):
         lines += [f"meas tran at{index} when v({tap})={half} rise={WAVE} td={td}", f"let result = at{index} - start",
                   f"echo tap {index} $&result 0"]
+    lines += ["* high time of the first and last tap, whose difference is what the line adds to the pulse"]
+    for index in (1, measure.TAPS):
+        lines += [f"meas tran drop{index} when v(tap{index})={half} fall={WAVE} td={td}",
+                  f"let result = drop{index} - at{index}", f"echo high {index} $&result 0"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines) + "\n"
 
 
 def parse(log):
     """Trials, the delay at the mid tap, the secant steps and the taps of the last step, from the deck's echo lines."""
-    found = {"flushed": [], "trial": [], "mid": [], "lock": [], "tap": []}
+    found = {"flushed": [], "trial": [], "mid": [], "lock": [], "tap": [], "high": []}
     for line in log.split("\n"):
         match = RESULT.match(line.strip())
         if match:
@@ -181,7 +185,7 @@ def parse(log):
                 found[kind].append((float(first), float(second), float(third)))
             except ValueError as error:
                 raise MeasureError(f"unreadable result line: {line.strip()}") from error
-    expected = {"flushed": 3, "trial": 3, "mid": 1, "lock": SECANT_STEPS + 1, "tap": measure.TAPS}
+    expected = {"flushed": 3, "trial": 3, "mid": 1, "lock": SECANT_STEPS + 1, "tap": measure.TAPS, "high": 2}
     if any(len(found[kind]) != count for kind, count in expected.items()):
         counts = ", ".join(f"{len(found[kind])} {kind}" for kind in expected)
         raise MeasureError(f"the trim deck gave {counts} lines, not {', '.join(f'{count} {kind}' for kind, count in expected.items())}")
@@ -207,6 +211,16 @@ def kept_code(trials, flushed, vdd):
         if level > vdd / 2:
             code += bit
     return code
+
+
+def duty_growth(highs, period=PERIOD):
+    """High time of tap 32 less that of tap 1: what rise and fall delays that differ add to the pulse along the line."""
+    times = {int(round(tap)): high for tap, high, _ in highs}
+    if set(times) != {1, measure.TAPS}:
+        raise MeasureError(f"the high times of taps 1 and {measure.TAPS} are needed, not of taps {sorted(times)}")
+    if not all(0 < high < period for high in times.values()):
+        raise MeasureError(f"a tap's high time lies outside one period: {times}")
+    return times[measure.TAPS] - times[1]
 
 
 def bins(tap_delays, period=PERIOD):
@@ -254,6 +268,7 @@ def main(argv=None):
         for index, width in enumerate(widths, 1):
             print(f"bin{index}_ps = {width * 1e12:.4g}")
         print(f"line_dnl_lsb = {dnl(widths):.4g}")
+        print(f"duty_growth_ps = {duty_growth(found['high']) * 1e12:.4g}")
         status = 0
     except (spice.SpiceError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -16,6 +16,7 @@ def log(trials, flushed=0.0, mid=0.97e-8, taps=None):
     lines += [f"lock {step} {1e-8 + 1e-12 * step} {0.58 + 0.001 * step}" for step in range(trim.SECANT_STEPS + 1)]
     taps = taps if taps is not None else [k * LSB for k in range(32)]
     lines += [f"tap {k} {delay} 0" for k, delay in enumerate(taps, 1)]
+    lines += ["high 1 5e-09 0", "high 32 5.2e-09 0"]
     return "\n".join(lines) + "\n"
 
 
@@ -71,3 +72,22 @@ def test_dnl_is_the_widest_departure_either_way():
     widths[3], widths[20] = 1.4 * LSB, 0.9 * LSB
     assert trim.dnl(widths) == pytest.approx(0.4)
     assert trim.dnl([LSB] * 32) == pytest.approx(0.0)
+
+
+def test_duty_growth_is_the_last_tap_less_the_first():
+    assert trim.duty_growth([(1, 5.0e-9, 0), (32, 5.3e-9, 0)]) == pytest.approx(0.3e-9)
+    assert trim.duty_growth([(32, 4.8e-9, 0), (1, 5.0e-9, 0)]) == pytest.approx(-0.2e-9)
+
+
+def test_duty_growth_refuses_a_missing_tap_or_an_impossible_high_time():
+    with pytest.raises(MeasureError):
+        trim.duty_growth([(1, 5.0e-9, 0)])
+    with pytest.raises(MeasureError):
+        trim.duty_growth([(1, 5.0e-9, 0), (16, 5.0e-9, 0)])
+    with pytest.raises(MeasureError):
+        trim.duty_growth([(1, 5.0e-9, 0), (32, 12e-9, 0)])
+
+
+def test_parse_reads_the_high_times():
+    found = trim.parse(log([(4, 1.2), (6, 0.0), (5, 1.2)]))
+    assert trim.duty_growth(found["high"]) == pytest.approx(0.2e-9)
