@@ -206,3 +206,99 @@ best figure and doc/failures.rst the attempts.
      - medium
      - The decks carry no wall-clock limit. Signoff's bench minutes is the one time-out.
      - the tdc bench at every corner in CI
+
+Findings of the review of the drawn line
+----------------------------------------
+
+The resized cell, the redrawn line, the trim and precharge benches and the changes to the tdc decks were read
+against the specification by a reviewer who had no part in them, with short runs of its own on the extracted line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The line and its bias draw about 606 uW at tt with code 5, some 62 fF switched per node against the plan's
+       27 fF, and the whole macro idles at 864 uW.
+     - high
+     - Not fixed. The range that code 0 at slow_cold and code 7 at the fast corners need is paid in switched
+       capacitance at tt. The power row and the review's power target stay open.
+     - tdc.power_without_logic_uw and idle_power_uw at tt
+   * - D2
+     - A trailing-edge snapshot bubbles at tt. The tap's high time grows from tap 1 to tap 32, because the bank loads
+       mid alone and rise and fall differ with any difference between head and foot current.
+     - high
+     - The heads went back to 1.4 times the feet's ratio to the replica. The growth then still ran from +0.6 ns (tt)
+       to -0.3 ns (fast_hot), and no head width held it within 150 ps at all three corners. A bank split between mid
+       and out is the fix, a change of topology that waits for its own review. The trim bench now prints
+       duty_growth_ps.
+     - tdc.bubbles at every corner; trim.duty_growth_ps
+   * - D3
+     - At ff, 1.32 V and -10 C code 7 gave 0.70 periods, below the 0.75 allowed; the corners and crossings did not
+       include that point, where the mid tap is fastest.
+     - high
+     - The crossing fast_cold_high was added, and the bank unit grew to 2.8 um, which gave 0.77 periods there.
+     - the trim bench at fast_cold_high in the crossings run
+   * - D4
+     - vctrl carries about 9.6 pF, the pump is unchanged, and g falls to about 0.12 at slow_cold (kick ratio 0.88)
+       while it is 0.73 at fast_hot.
+     - high
+     - The replica grew to 5 um with the heads, which gave a kick ratio of 0.83 at slow_cold and 0.67 at tt. The
+       spread of g and the review's 0.72 target stay open.
+     - tdc.kick_ratio at every corner
+   * - D5
+     - The precharge residual was read against the mid tap at the instant hold falls, where the tap steps, and hid a
+       residual of -34 mV (tt) and -52 mV (slow_cold).
+     - high
+     - The tap is read 0.5 ns before the release. The residual itself stays open against its 5 mV target.
+     - tdc.precharge_residual_mv at every corner
+   * - D6
+     - Kicking the reference at 931 ns put the kick inside the eight cycles after the flag (871 ns), so the kick
+       ratio was not measured.
+     - high
+     - The kick is at 971 ns.
+     - tdc.kick_ratio at every corner
+   * - D7
+     - The conversion deck stopped on 'timestep too small' at a register's decision instant (tt and fast_hot).
+     - high
+     - The conversion deck's largest step is 20 ps, which ran the tt deck through in 17 CPU minutes. Tightening
+       reltol to 1e-4 instead ran over 25 minutes and was dropped.
+     - tdc at every corner
+   * - D8
+     - vref was 13 mV from its final value at the flag at slow_cold, and the vref copy's head to foot ratio no
+       longer matched the cell's.
+     - medium
+     - The heads' return to 1.4 times restored the ratio. Settling stays open against its 5 mV target.
+     - tdc.vref_at_flag_mv at every corner
+   * - D9
+     - The precharge bench measured the pump's mismatch while its bias still started, and simulated the line's
+       schematic.
+     - medium
+     - Not fixed yet. ``make mismatch`` stages the extracted line for it.
+     - benches/precharge.sp
+   * - D10
+     - The trailing bank sits with its clock high while hit is low, but the lock deck loads every tap with the
+       clock-low idle network of both banks.
+     - low
+     - Not fixed yet.
+     - tdc.near_tap_hits
+   * - D11
+     - The tap timing was averaged modulo the period, so a tap at the wrap would average half a period off.
+     - low
+     - The tap timing is a circular mean.
+     - tests/test_measure.py
+   * - D12
+     - The conversion deck checks vctrl and vref at time 0, where its initial conditions force them.
+     - low
+     - Not fixed yet.
+     - tdc at every corner
+   * - D13
+     - signoff/pending still listed the drawn line and its fault as not built.
+     - low
+     - Updated.
+     - signoff/pending
