@@ -76,9 +76,9 @@ Bubble from pulling rise and fall apart
    keeps its pole.
 
 Power of the drawn line
-   The wider cell that keeps code 0 under 1.25 periods at slow_cold on the drawn line runs at tt with code 5, 45 fF
-   of bank load on every mid node, and the idle power at tt rose from 568 uW (first cut, schematic) to 864 uW. The
-   power row stays open, see the results.
+   The wider cell that keeps code 0 under 1.25 periods at slow_cold on the drawn line runs at tt with code 4 of
+   12 fF units on every mid node, and the idle power at tt rose from 568 uW (first cut, schematic) to 859 uW (run F
+   of the README's results). The power row stays open.
 
 Hit registers and hit driver
 ----------------------------
@@ -167,3 +167,31 @@ Transient run twice
 
 Timestep too small
    The pump bench stopped when hold fell. The benches use method=gear (with reltol=1e-4 in the block benches).
+
+Review targets not reached
+--------------------------
+
+Loop power and gain
+   The review asked for a pump of at most 50 uA, idle power of at most 480 uW at tt and a kick ratio of at most 0.72.
+   First, a pump of 45 uA with 5.5 um feet, 8.3 um heads, a 2/1 um core and a 0.22 pF filter locked at tt with a kick
+   ratio of 0.70 on the schematic, but the delay gain did not rise and the precharge residual grew to +67 mV, so it
+   was dropped. Second, the sizes for the drawn line (12 um feet, 14 um heads, 4 um replica) gave kick ratios of
+   0.74 (tt), 0.88 (slow_cold) and 0.27 (fast_hot) with the 150 uA pump and 864 uW idle at tt. Third, 16.8 um heads
+   with a 5 um replica gave 0.67 (tt) and 0.83 (slow_cold). The kit's current per um at the mid tap spreads 3.4
+   times from slow_cold to fast_hot at l = 1 um and 7.8 times at l = 0.25 um, so short starve devices in moderate
+   inversion would need a wider bank and more switched capacitance, and the drawn wiring forced wider feet.
+
+Worst hit error of 0.8 LSB
+   The register's late clock was skewed, which moved its sampling instant from 62 to 45 ps after its clock at tt and
+   from 103 to 67 ps at slow_cold. A 1 um bypass device sampled 5 to 10 ps sooner but raised the input offset by a
+   third and was not kept. The worst error at slow_cold was 0.83 LSB on the drawn line before the bank unit grew to
+   2.8 um.
+
+Precharge residual of 5 mV
+   With the residual read before the release step, vctrl starts the first trial 34 mV (tt) and 52 mV (slow_cold)
+   below the mid tap. The 45 uA pump of the first attempt above made it +67 mV. No circuit change has been tried for
+   it with the drawn line's 9.6 pF on vctrl.
+
+vref within 5 mV at the flag
+   vref is 12.5 mV from its final value at the flag at slow_cold. A vref copy with a stronger head and foot settled
+   only about 980 ns after the supply ramp in its block bench and was dropped.

@@ -37,56 +37,139 @@ code c after the reference pin's rising edge is the offset less the hit delay pl
 whose phase lies in the middle half of the period takes the count latched on the rising edge, and any other hit takes
 the count latched on the falling edge, so the count is never read near the edge that changes it.
 
+## The drawn line
+
+dline is drawn by `layout/dline.py` (gdstk, with the kit's PCells made through KLayout's Python module): cells 0'
+to 33 in one row at a pitch of 4.82 um, the input mux and its dummy, the replica bias and the vref decoupling
+(three 30 um cap_cmim) beside and below the row, and the three-bit bank inside each cell, its unit capacitors in a
+column over the cell. Taps leave on one side at the cell pitch. `make layout` writes build/layout/dline.gds.
+
+![The drawn delay line](doc/dline_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| dline.area_um2 | 14310 um² | run F |
+| dline.wiring_fF (capacitance-only extraction) | 2019 fF | run F |
+| DRC (KLayout deck), LVS (Magic and netgen) | 0 errors, match | run F |
+| planted slip (the TopVia1 of each bank landing left out) | caught by LVS | run F |
+
+The first drawing put about 10 fF of wiring on each cell's mid node and made the extracted line 1.8 times slower
+than the schematic at slow_cold. The rows were rearranged (mid now carries about 6.4 fF and the tap about 4 fF), and
+the cell was resized for the drawn loads: feet 12 um at l = 1 um, heads 16.8 um, core 2.4/1.2 um, bank unit 2.8 um.
+
 ## Results
 
-All figures are from schematics with estimated wire loads (no block is drawn or extracted yet) and come from the tdc
-bench. They were made by these runs on 2026-12-22:
+The figures below come from these runs of 2026-12-22:
 
-- Run A: `.ci/run` in a clean clone of commit 02a7add, whose `signoff run` gave the hit clock and lock decks at every
-  corner. Its conversion deck at slow_cold stopped on a failed operating point.
-- Run B: `python3 -m lector.tdc --corner tt --reuse` at commit 3ebf1d0 on run A's tt hit clock and lock waveforms:
-  the conversion deck at tt.
-- Run C: the same at slow_cold: the conversion deck at slow_cold.
-- Run D: the same at fast_hot: the conversion deck at fast_hot.
+- Run F: `time bash .ci/run` in a fresh clone of commit 92a7f26 with an empty HOME, on an 8-core machine. Its
+  `signoff run` gave the trim bench on the extracted line alone (signoff/dline.toml) and the tdc bench with the line
+  extracted and every other block as a schematic with estimated wire loads (signoff/lector.toml), at every corner.
+- Run G: `make crossings JOBS=4` on the working tree of commit 839271a (outside CI), on the extracted line.
+- Run H: `make mismatch JOBS=4` at commit 92a7f26 (outside CI), on the extracted line.
+- Run I: `python3 -m lector.run benches/blocks/hitreg_tt.sp` at tt, slow_cold and fast_hot, and
+  `python3 -m lector.offset --seed N` for seeds 1 to 8 at tt, with the register as committed in 9ef39a8.
 
-The conversion deck of commit 3ebf1d0 differs from run A's only in its operating point options (rshunt and noopiter),
-and at tt runs A and B agree to within 0.01 LSB and 0.5 uW. The lock figures (flag time to kick ratio, code, precharge
-residual, code 0 offset, hit delays) are from run A, the hit and power figures from runs B, C and D.
-CPU is that of one thread for the whole bench, with up to six simulations sharing eight cores. At slow_cold it adds
-run A's hit clock and lock decks (15.0 minutes) to run C's conversion deck (33.8 minutes).
+Every row of the specification's table at the three corners, with its margin (the distance to the nearest limit over
+the corners). The tdc figures are transistors with the line extracted; the trim figures are the extracted line alone.
 
-| Figure | Unit | Limit | tt | slow_cold | fast_hot |
+| Figure | Unit | Limit | tt | slow_cold | fast_hot | Margin |
+|---|---|---|---|---|---|---|
+| flag time after en | ns | ≤ 1000 | 831.2 | 831.4 | 831.2 | 169 ns |
+| last-tap phase error at the flag | ps | ≤ 78 | 25.72 | 5.893 | 15.42 | 52.3 ps |
+| line delay at the mid tap after the search (tdc) | periods | 0.75 to 1.25 | 0.8982 | 0.9284 | 0.9293 | 0.148 periods |
+| line delay at the mid tap after the search (trim, line alone) | periods | 0.75 to 1.25 | 0.896 | 0.9209 | 0.9352 | 0.146 periods |
+| locked vctrl | V | 0.35 to 0.75 | 0.557 | 0.5212 | 0.6229 | 0.127 V |
+| kick ratio |  | 0 to 0.9 | 0.6227 | 0.8352 | 0.4858 | 0.0648 |
+| worst hit error, both edges | LSB | ≤ 1 | no value (bubble) | 0.7862 | 0.5072 | 0.214 LSB where measured |
+| bubbles |  | 0 | 1 | 0 | 0 | missed at tt |
+| hits within 5 ps of a tap crossing |  | ≥ 4 | 8 | 7 | 7 | 3 |
+| hits whose cycle count misses |  | 0 | 0 | 0 | 0 | 0 |
+| lock or hold wrong after en falls |  | 0 | 0 | 0 | 0 | 0 |
+| power with hits at 2 MHz, search logic left out (row at tt, open) | uW | ≤ 600 at tt | 872.1 | 396.1 | 1468 | -272 uW |
+| idle power, locked | uW |  | 859.2 | 385.9 | 1451 |  |
+| code kept by the search |  |  | 4 | 0 | 7 |  |
+| precharge residual | mV |  | -34.11 | -51.72 | -21.44 |  |
+| vref from its final value at the flag | mV |  | -0.02609 | -12.48 | 0.1336 |  |
+| phase error in the conversion deck's idle window | ps |  | 51.66 | 10.48 | 47.43 |  |
+| energy per hit above idle | pJ |  | 6.486 | 5.119 | 8.395 |  |
+| code 0 after the reference pin's rising edge | ps |  | 221.2 | 374.8 | 167 |  |
+| hit pin to leading-edge bank | ps |  | 305.7 | 452.5 | 228.1 |  |
+| hit pin to trailing-edge bank | ps |  | 305.1 | 454.5 | 228 |  |
+| line DNL of the bins at the locked control (trim) | LSB |  | 0.01114 | 0.005472 | 0.004576 |  |
+| tap 32 high time less tap 1 high time (trim) | ps |  | 627.3 | -199.5 | -270.6 |  |
+| CPU of the tdc bench | min | ≤ 30 (review target) | 31.77 | 31.73 | 32.39 | -2.39 min |
+| CPU of the trim bench | min |  | 7.08 | 7.75 | 6.66 |  |
+
+The search logic's share of power is not in these figures, and the transistors alone are already over the power
+limit at tt, so the power row stays open. The bubble at tt comes from the line itself: the bank loads mid alone, and
+with any difference between head and foot current a tap's high time grows along the line (duty_growth_ps of the
+trim bench), which bubbles a snapshot whose falling edge lies at the wrap. The remedy, a bank split between mid and
+out, changes the cell's topology and waits for its review.
+
+### Review targets
+
+| Target | Limit | Best figure | Run |
+|---|---|---|---|
+| Icp of the pump (R2) | ≤ 50 uA | 150 uA, unchanged | design |
+| idle power at tt (R2) | ≤ 480 uW | 859 uW | run F |
+| kick ratio at every corner (R2) | ≤ 0.72 | 0.835 at slow_cold (0.896 at the crossing slow_hot) | runs F, G |
+| worst hit error at every corner (R3) | ≤ 0.8 LSB | 0.786 at slow_cold, none at tt (bubble) | run F |
+| register's sampling instant after its clock (R3) | ≤ 94 ps | 45.5 (tt), 67.0 (slow_cold), 23.4 (fast_hot) ps | run I |
+| precharge residual at every corner (R5) | within 5 mV | -34.1 (tt), -51.7 (slow_cold), -21.4 (fast_hot) mV | run F |
+| vref from its final value at the flag (R7) | within 5 mV | -12.5 mV at slow_cold | run F |
+| register input offset sigma (plan) | ≤ 5 mV | 69.1 mV (23.0 ps, 0.074 LSB) | run I |
+| tdc bench CPU at every corner (R1) | ≤ 30 min | 31.7 to 32.4 min | run F |
+| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 118.1 min | run F |
+
+### Crossings
+
+Each block's shortest bench, the trim bench and the lock deck were run once at the crossings of the ranges (run G).
+The line is extracted in the trim and lock runs; the block benches are the schematics.
+
+| Crossing | Process, supply, temperature, passives | Code | delay_mid (trim) | Flag (ns) | Phase error (ps) | delay_mid (lock) | vctrl (V) | Kick ratio | vref at flag (mV) | Residual, lock deck (mV) | Residual, precharge bench (mV) | Block benches |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | ss, 1.32 V, -10 C, wcs | 4 | 0.8831 | 831.2 | 24.2 | 0.8869 | 0.6155 | 0.5755 | -0.04614 | -42.93 | -8.026 | all ran |
+| slow_hot | ss, 1.08 V, 85 C, wcs | 0 | 0.878 | 831.4 | 25.27 | 0.8844 | 0.4959 | 0.8963 | -5.463 | -56.82 | -19.22 | all ran |
+| fast_hot_low | ff, 1.08 V, 85 C, bcs | 4 | 0.9193 | 831.2 | 21.65 | 0.9174 | 0.5027 | 0.6204 | -0.04846 | -25.46 | -6.689 | all ran |
+| fast_wcs | ff, 1.32 V, 85 C, wcs | 6 | 0.9254 | 831.2 | 23.11 | 0.9213 | 0.6183 | 0.4714 | 0.04776 | -38.3 | -6.584 | all ran |
+| slow_bcs | ss, 1.08 V, -10 C, bcs | 0 | 0.8935 | 831.4 | 4.454 | 0.9018 | 0.514 | 0.7585 | -6.476 | -30.31 | -12.29 | ran, except dline_tt |
+| fast_cold_high | ff, 1.32 V, -10 C, bcs | 7 | 0.7684 | 831.2 | 53.58 | 0.7673 | 0.5576 | 0.1086 | 0.1474 | -19.22 | -3.083 | all ran |
+
+The lock deck and the trim bench met their rows at every crossing. The precharge bench's residual, taken against a
+mid tap that still moves, missed the plan's 5 mV at five crossings, and the line's block bench ran out of its window
+at slow_bcs (the schematic line there is slower than the bench allows for). Both are listed in signoff/pending. The
+crossing fast_cold_high (ff, 1.32 V, -10 C) was added because the mid tap is fastest there; it set the bank unit.
+
+### Mismatch
+
+Eight fixed seeds at tt (run H for the line and the pump, run I for the register), the figures that the model will
+take. The line's DNL is that of its bins at the locked control, without the registers.
+
+| Figure | Bench | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|---|
-| flag time after en | ns | ≤ 1000 | 831.2 | 831.4 | 831.1 |
-| last-tap phase error at the flag | ps | ≤ 78 | 9.357 | 2.7 | 23.92 |
-| line delay at the mid tap after the search | periods | 0.75 to 1.25 | 0.9827 | 1.101 | 0.9352 |
-| locked vctrl | V | 0.35 to 0.75 | 0.5927 | 0.5734 | 0.6184 |
-| kick ratio |  | 0 to 0.9 | 0.5554 | 0.6979 | 0.4296 |
-| worst hit error, both edges | LSB | ≤ 1 | 0.6966 | 0.9617 | 0.5759 |
-| bubbles |  | 0 | 0 | 0 | 0 |
-| power with hits at 2 MHz, search logic left out (power_without_logic_uw) | uW | ≤ 600 at tt (row pending) | 577.6 | 335.8 | 900.8 |
-| hits within 5 ps of a tap crossing |  | ≥ 4 | 1 | 2 | 2 |
-| hits whose cycle count misses |  | 0 | 0 | 0 | 0 |
-| lock or hold wrong after en falls |  | 0 | 0 | 0 | 0 |
-| code kept by the search |  |  | 3 | 0 | 6 |
-| precharge residual | mV | plan: within 5 at slow_cold | -1.925 | -7.171 | -0.5492 |
-| idle power, locked | uW |  | 567.8 | 328 | 888.4 |
-| energy per hit above idle | pJ |  | 4.9 | 3.878 | 6.203 |
-| code 0 after the reference pin's rising edge | ps |  | 180.1 | 273.7 | 127.4 |
-| hit pin to leading-edge bank | ps |  | 300.3 | 445.6 | 223.7 |
-| hit pin to trailing-edge bank | ps |  | 299.1 | 447.8 | 223.9 |
-| signed phase error in the conversion deck's idle window | ps |  | 21.66 | 4.249 | 34.09 |
-| CPU of the tdc bench | min | plan: 40 | 54.48 | 48.76 | 57.53 (run A) |
+| line DNL of the 32 bins at the locked control | trim | 0.0417 | 0.0154 | 0.0743 | LSB |
+| locked control | trim | 0.5553 | 0.0008 | 0.5563 | V |
+| line delay at the mid tap after the search | trim | 0.897 | 0.0021 | 0.899 | periods |
+| mid tap less vctrl, pump settled | precharge | -15.9 | 26.0 | -47.3 | mV |
+| precharge residual (against the moving tap) | precharge | -7.65 | 0.56 | -8.70 | mV |
+| pump up/down mismatch | precharge | -3.89 | 3.69 | -9.85 | % |
+| register input offset | offset | -7.1 | 69.1 | 124.0 | mV |
+| register input offset at 3 mV/ps | offset | -2.4 | 23.0 | 41.3 | ps |
+| register input offset | offset | -0.0076 | 0.0738 | 0.132 | LSB |
 
-The search logic's share of power is not in these figures, so the power row stays open until the flow's power
-report exists. The hit clusters missed the tap crossings by 18 to 44 ps, so fewer than four hits landed within 5 ps
-of a crossing and the project's own row on that is open. The precharge residual at slow_cold, -7.2 mV, is over the
-plan's 5 mV, although the loop still locks there from the resulting delay of 1.10 periods.
+The line's DNL stays within the 0.25 LSB that the review asked of it in every sample. The register's offset is
+far over the plan's 5 mV: most of it comes from the latch and bypass devices, because the short integration window
+that keeps the sampling instant near the clock leaves little gain ahead of the latch. In time it is 23 ps sigma,
+which the model will add to each register's position. Run I gave the same offsets for the same seeds.
 
-Two budgets of the plan are not met by the first cut. The pump runs 150 uA of steered current (about 180 uW against
-40 uW), because the line's delay gain is only 13 to 25 ns/V on 4.9 pF of starve gates. The hit register's input
-offset is estimated at about 19 mV sigma from the kit's mismatch parameters against a 5 mV budget (about 6.5 ps at
-the tap slew), because each tap carries at most 1 um of gate width per register. No mismatch run was made.
+### CPU
+
+Run F took 40.5 minutes of wall time and 118.1 CPU minutes (117.8 user, 0.3 system) for the whole of `.ci/run` on
+an 8-core machine. The tdc bench took 31.8 (tt), 31.7 (slow_cold) and 32.4 (fast_hot) CPU minutes, over the review's
+30-minute target: the extracted line adds some 4,600 coupling capacitors, and the conversion deck needs a 20 ps
+step bound, without which it stopped on 'timestep too small' at a register's decision instant. The trim bench took
+7.1, 7.8 and 6.7 minutes. On a 2-core machine, which runs two corners at a time, the same CPU figures come to about
+60 minutes of wall time (an estimate; no 2-core run was made).
 
 ## The tdc bench
 
