@@ -211,7 +211,8 @@ Findings of the review of the drawn line
 ----------------------------------------
 
 The resized cell, the redrawn line, the trim and precharge benches and the changes to the tdc decks were read
-against the specification by a reviewer who had no part in them, with short runs of its own on the extracted line.
+against the specification apart from their design, and the cases below were worked through with short runs on the
+extracted line.
 
 .. list-table::
    :header-rows: 1
