@@ -63,6 +63,34 @@ def judge(label, text):
     return lines, misses
 
 
+def staged_environment(line, base):
+    """The environment of the runs: with an extracted line, SIGNOFF_NETLIST names a netlist in base that holds it,
+    the other blocks' schematics and the kit's cells, so that the staged benches simulate it."""
+    environment = dict(os.environ)
+    if line:
+        line = Path(line).resolve()
+        if not line.is_file():
+            raise FileNotFoundError(f"there is no extracted line {line}")
+        # the kit's cells come last, as signoff's netlist gives the tdc bench its buffers
+        cells = [line] + [spice.ROOT / "circuit" / f"{leaf}.sp" for leaf in LEAVES] + [spice.pdk_root() / spice.KIT_CELLS]
+        base.mkdir(parents=True, exist_ok=True)
+        netlist = base / "cells.spice"
+        netlist.write_text("".join(f".include {path}\n" for path in cells))
+        environment["SIGNOFF_NETLIST"] = str(netlist)
+    return environment
+
+
+def execute_all(work, environment, jobs):
+    """(key, label, exit status, output) of every (key, label, command) in work, jobs at a time, in work's order."""
+    def execute(item):
+        key, label, command = item
+        done = subprocess.run(command, cwd=spice.ROOT, env=environment, capture_output=True, text=True, check=False)
+        return key, label, done.returncode, done.stdout + done.stderr
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        yield from pool.map(execute, work)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lector.crossings")
     parser.add_argument("--jobs", type=int, default=2)
@@ -71,32 +99,19 @@ def main(argv=None):
                                        "staged benches then simulate in place of the line's schematic")
     args = parser.parse_args(argv)
     base = spice.ROOT / "build" / "runs" / "crossings"
-    environment = dict(os.environ)
-    if args.line:
-        line = Path(args.line).resolve()
-        if not line.is_file():
-            parser.error(f"there is no extracted line {line}")
-        # the kit's cells come last, as signoff's netlist gives the tdc bench its buffers
-        cells = [line] + [spice.ROOT / "circuit" / f"{leaf}.sp" for leaf in LEAVES] + [spice.pdk_root() / spice.KIT_CELLS]
-        base.mkdir(parents=True, exist_ok=True)
-        netlist = base / "cells.spice"
-        netlist.write_text("".join(f".include {path}\n" for path in cells))
-        environment["SIGNOFF_NETLIST"] = str(netlist)
+    try:
+        environment = staged_environment(args.line, base)
+    except FileNotFoundError as error:
+        parser.error(str(error))
     work = [(name, label, command) for name in args.only for label, command in jobs(name, base / name)]
 
-    def execute(item):
-        name, label, command = item
-        done = subprocess.run(command, cwd=spice.ROOT, env=environment, capture_output=True, text=True, check=False)
-        return name, label, done.returncode, done.stdout + done.stderr
-
     report, failures = [], 0
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for name, label, status, text in pool.map(execute, work):
-            lines, misses = judge(label, text)
-            errors = [line.strip() for line in text.split("\n") if line.startswith("error") or line.startswith("note:")]
-            failures += misses + (status != 0)
-            report.append(f"{name} {label}: exit {status}, {misses} missed")
-            report += lines + [f"  {line}" for line in errors]
+    for name, label, status, text in execute_all(work, environment, args.jobs):
+        lines, misses = judge(label, text)
+        errors = [line.strip() for line in text.split("\n") if line.startswith("error") or line.startswith("note:")]
+        failures += misses + (status != 0)
+        report.append(f"{name} {label}: exit {status}, {misses} missed")
+        report += lines + [f"  {line}" for line in errors]
     summary = "\n".join(report) + "\n"
     base.mkdir(parents=True, exist_ok=True)
     (base / "summary.txt").write_text(summary)

@@ -7,14 +7,10 @@ that the model takes are summed up over the seeds as mean, sigma and the worst s
 
 import argparse
 import math
-import os
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from . import spice
-from .crossings import FIGURE, LEAVES
+from .crossings import FIGURE, execute_all, staged_environment
 
 # figures summed up over the seeds, by bench
 SUMMED = {
@@ -80,39 +76,29 @@ def main(argv=None):
     args = parser.parse_args(argv)
     base = spice.ROOT / "build" / "runs" / "mismatch"
     base.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ)
-    if args.line:
-        line = Path(args.line).resolve()
-        if not line.is_file():
-            parser.error(f"there is no extracted line {line}")
-        netlist = base / "cells.spice"
-        netlist.write_text("".join(f".include {path}\n" for path in [line] + [spice.ROOT / "circuit" / f"{leaf}.sp" for leaf in LEAVES]))
-        environment["SIGNOFF_NETLIST"] = str(netlist)
+    try:
+        environment = staged_environment(args.line, base)
+    except FileNotFoundError as error:
+        parser.error(str(error))
     work = [(seed, label, command) for seed in seeds(args.seeds) for label, command in jobs(seed, base / f"seed{seed}")]
 
-    def execute(item):
-        seed, label, command = item
-        done = subprocess.run(command, cwd=spice.ROOT, env=environment, capture_output=True, text=True, check=False)
-        return seed, label, done.returncode, done.stdout + done.stderr
-
     report, samples, failures = [], {}, 0
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for seed, label, status, text in pool.map(execute, work):
-            report.append(f"seed {seed} {label}: exit {status}")
-            try:
-                found = figures(text)
-            except SpreadError as error:
-                found, status = {}, status or 1
-                report.append(f"  error: {error}")
-            failures += status != 0
-            for name in SUMMED[label]:
-                if name in found:
-                    samples.setdefault(name, []).append(found[name])
-                    report.append(f"  {name} = {found[name]:g}")
-                else:
-                    failures += 1
-                    report.append(f"  {name} missing")
-            report += [f"  {line.strip()}" for line in text.split("\n") if line.startswith("error")]
+    for seed, label, status, text in execute_all(work, environment, args.jobs):
+        report.append(f"seed {seed} {label}: exit {status}")
+        try:
+            found = figures(text)
+        except SpreadError as error:
+            found, status = {}, status or 1
+            report.append(f"  error: {error}")
+        failures += status != 0
+        for name in SUMMED[label]:
+            if name in found:
+                samples.setdefault(name, []).append(found[name])
+                report.append(f"  {name} = {found[name]:g}")
+            else:
+                failures += 1
+                report.append(f"  {name} missing")
+        report += [f"  {line.strip()}" for line in text.split("\n") if line.startswith("error")]
     report.append("over the seeds: mean, sigma, worst")
     for name, values in samples.items():
         try:
