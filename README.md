@@ -53,9 +53,10 @@ column over the cell. Taps leave on one side at the cell pitch. `make layout` wr
 | DRC (KLayout deck), LVS (Magic and netgen) | 0 errors, match | run F |
 | planted slip (the TopVia1 of each bank landing left out) | caught by LVS | run F |
 
-The first drawing put about 10 fF of wiring on each cell's mid node and made the extracted line 1.8 times slower
-than the schematic at slow_cold. The rows were rearranged (mid now carries about 6.4 fF and the tap about 4 fF), and
-the cell was resized for the drawn loads: feet 12 um at l = 1 um, heads 16.8 um, core 2.4/1.2 um, bank unit 2.8 um.
+The first drawing put about 10 fF of wiring on each cell's mid node and about 4 fF on its tap. With such loads code
+0 took about 1.8 periods at slow_cold, against 1.10 on the schematic and the 1.25 allowed. The rows were rearranged,
+which brought mid to 6.4 fF with the first sizes, and the cell was resized for the drawn loads: feet 12 um at
+l = 1 um, heads 16.8 um, core 2.4/1.2 um, replica 5 um, bank unit 2.8 um.
 
 ## Results
 
