@@ -303,3 +303,57 @@ extracted line.
      - low
      - Updated.
      - signoff/pending
+
+Findings of the review of the split bank
+----------------------------------------
+
+The remedy for D2, a bank split equally between mid and out, was read against the specification before it is built,
+with schematic runs of the line carrying the drawn wiring (6.4 fF on mid, 4 fF on the tap). Those runs agree with
+the extracted line only in part (tt, code 4: +1200 ps of growth against +627 ps extracted; fast_hot, code 7: +366 ps
+against -271 ps), so only the differences between the split and the present cell within one deck count. The split is
+not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At slow_cold the search keeps code 0, no unit is switched in, and the split only moves half the off-switch
+       junctions from mid to out. The tap's fixed load (wiring, the run to the banks, two register inputs, the next
+       cell's input) is then uncompensated, and the growth at the locked control went from -155 ps to -597 ps. Where
+       units are on, the split works (-70 ps at tt, code 4; +11 ps at fast_hot, code 7).
+     - high
+     - Balance each node's whole capacitance: a fixed trim capacitance on mid equal to the tap's excess at code 0,
+       sized on the extracted line (near 4.6 fF in the schematic runs; +6 fF took code 0 at slow_cold from 1.109 to
+       1.247 periods at vdd/2 there).
+     - trim.duty_growth_ps at slow_cold and at the crossings slow_hot and slow_bcs; tdc.bubbles
+   * - S2
+     - The balance is tight: at slow_cold code 0 the growth moves about 100 to 130 ps per fF of mid less out, so
+       150 ps needs the nodes matched within about 1.2 fF, including the tap wire estimate and the registers' idle
+       inputs, whose clock-high state is not modelled (D10). duty_growth_ps is printed but bounded by no row.
+     - medium
+     - Bound duty_growth_ps within 150 ps at every code in the trim bench and the crossings, as a row of the
+       project's own once the split is built, and fix D10 first.
+     - trim and crossings
+   * - S3
+     - At the same code the split line is slower (tt +12% at code 4, +20% at code 7), so the kept codes and locked
+       controls change, and g rises about 10% at fast_hot, toward the 0.6 ceiling.
+     - low
+     - Rerun trim and tdc at every corner and at fast_cold_high, and check g at fast_hot.
+     - tdc.kick_ratio; trim.delay_mid_periods
+   * - S4
+     - Drawn as today's column with a 1.98 um half unit, the capacitor column grows from 31.4 to 42.4 um, the layout
+       script has room for three load risers, not six, and out must run along the switch rows as mid does, which adds
+       fixed load to the tap.
+     - medium
+     - Two capacitor columns per cell, one for each node, or a wider pitch, and out routed to mirror mid. Size the
+       trim of S1 after extraction.
+     - DRC, LVS, dline.area_um2, trim.duty_growth_ps
+
+The review found the tap slew at vref at least 3.4 mV/ps at lock with the split (3.0 mV/ps only in a search trial,
+when no register samples), no change to kickback, and no change to the switched capacitance per code.
