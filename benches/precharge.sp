@@ -24,9 +24,10 @@ rbank2 low_src bank2 50
 xline vdd 0 vctrl refo run launch bank0 bank1 bank2 refd fbk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 vref dline
 xwire_vctrl vctrl 0 cparasitic c=20f
 
-* second pump into a control held at vdd/2: both sources on to 150 ns, then the up source alone
-vpulse pulse_src 0 pwl(0 0 20n {vdd} 150n {vdd} 150.2n 0)
-vpulseb pulseb_src 0 pwl(0 0 150n 0 150.2n {vdd})
+* second pump into a control held at vdd/2: both sources on to 500 ns, then the up source alone
+* The pump's bias takes a few hundred ns to start at slow_cold, so both currents are read after it.
+vpulse pulse_src 0 pwl(0 0 20n {vdd} 500n {vdd} 500.2n 0)
+vpulseb pulseb_src 0 pwl(0 0 500n 0 500.2n {vdd})
 rcup high_src cup 50
 rcupb low_src cupb 50
 rcdn pulse_src cdn 50
@@ -37,14 +38,15 @@ vsense force cvctrl 0
 xcurrent vdd 0 cup cupb cdn cdnb chold cvctrl chargepump
 
 .control
-tran 100p 270n 0 1n
-meas tran supply find v(vdd) at=270n
-meas tran vctrl_end find v(vctrl) at=270n
-meas tran mid_end find v(xpump.mid) at=270n
-meas tran net avg i(vsense) from=120n to=145n
-meas tran up avg i(vsense) from=240n to=265n
-let residual = 1e3 * (vctrl_end - mid_end)
-let offset = 1e3 * (mid_end - supply / 2)
+tran 100p 600n 0 1n
+meas tran supply find v(vdd) at=595n
+meas tran vctrl_trial find v(vctrl) at=270n
+meas tran mid_settled find v(xpump.mid) at=595n
+meas tran net avg i(vsense) from=470n to=495n
+meas tran up avg i(vsense) from=570n to=595n
+* residual: the control as the first trial would start, against the mid tap once the pump's bias has settled
+let residual = 1e3 * (vctrl_trial - mid_settled)
+let offset = 1e3 * (mid_settled - supply / 2)
 let icp = -1e6 * up
 let mismatch = 100 * net / up
 echo "precharge_residual_mv = $&residual"

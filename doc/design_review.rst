@@ -280,8 +280,10 @@ extracted line.
      - The precharge bench measured the pump's mismatch while its bias still started, and simulated the line's
        schematic.
      - medium
-     - Not fixed yet. ``make mismatch`` stages the extracted line for it.
-     - benches/precharge.sp
+     - The bench reads both currents after 470 ns, once the bias has started, and the residual against the tap as
+       it stands at 595 ns. ``make mismatch`` and ``make crossings`` stage the extracted line for it. Its residual
+       agrees with the lock deck's within 2 mV at the three corners.
+     - benches/precharge.sp at every corner and crossing and over eight seeds
    * - D10
      - The trailing bank sits with its clock high while hit is low, but the lock deck loads every tap with the
        clock-low idle network of both banks.

@@ -189,7 +189,8 @@ Worst hit error of 0.8 LSB
 
 Precharge residual of 5 mV
    With the residual read before the release step, vctrl starts the first trial 34 mV (tt) and 52 mV (slow_cold)
-   below the mid tap. The 45 uA pump of the first attempt above made it +67 mV. No circuit change has been tried for
+   below the mid tap, and the precharge bench, now read against the settled tap, gives 20 to 59 mV over the corners
+   and crossings. The 45 uA pump of the first attempt above made it +67 mV. No circuit change has been tried for
    it with the drawn line's 9.6 pF on vctrl.
 
 vref within 5 mV at the flag

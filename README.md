@@ -69,6 +69,9 @@ The figures below come from these runs of 2026-12-22:
 - Run H: `make mismatch JOBS=4` at commit 92a7f26 (outside CI), on the extracted line.
 - Run I: `python3 -m lector.run benches/blocks/hitreg_tt.sp` at tt, slow_cold and fast_hot, and
   `python3 -m lector.offset --seed N` for seeds 1 to 8 at tt, with the register as committed in 9ef39a8.
+- Run J: `python3 -m lector.run benches/precharge.sp --cells chargepump,dline` with the extracted line staged, at
+  the three corners, the six crossings and seeds 1 to 8 at tt, with the bench as committed after run F (currents
+  read after the pump's bias has started, the residual against the settled tap).
 
 Every row of the specification's table at the three corners, with its margin (the distance to the nearest limit over
 the corners). The tdc figures are transistors with the line extracted; the trim figures are the extracted line alone.
@@ -116,7 +119,7 @@ out, changes the cell's topology and waits for its review.
 | kick ratio at every corner (R2) | ≤ 0.72 | 0.835 at slow_cold (0.896 at the crossing slow_hot) | runs F, G |
 | worst hit error at every corner (R3) | ≤ 0.8 LSB | 0.786 at slow_cold, none at tt (bubble) | run F |
 | register's sampling instant after its clock (R3) | ≤ 94 ps | 45.5 (tt), 67.0 (slow_cold), 23.4 (fast_hot) ps | run I |
-| precharge residual at every corner (R5) | within 5 mV | -34.1 (tt), -51.7 (slow_cold), -21.4 (fast_hot) mV | run F |
+| precharge residual at every corner (R5) | within 5 mV | -34.1 (tt), -51.7 (slow_cold), -21.4 (fast_hot) mV; -19.6 to -58.5 mV at the crossings | runs F, J |
 | vref from its final value at the flag (R7) | within 5 mV | -12.5 mV at slow_cold | run F |
 | register input offset sigma (plan) | ≤ 5 mV | 69.1 mV (23.0 ps, 0.074 LSB) | run I |
 | tdc bench CPU at every corner (R1) | ≤ 30 min | 31.7 to 32.4 min | run F |
@@ -127,23 +130,25 @@ out, changes the cell's topology and waits for its review.
 Each block's shortest bench, the trim bench and the lock deck were run once at the crossings of the ranges (run G).
 The line is extracted in the trim and lock runs; the block benches are the schematics.
 
-| Crossing | Process, supply, temperature, passives | Code | delay_mid (trim) | Flag (ns) | Phase error (ps) | delay_mid (lock) | vctrl (V) | Kick ratio | vref at flag (mV) | Residual, lock deck (mV) | Residual, precharge bench (mV) | Block benches |
+| Crossing | Process, supply, temperature, passives | Code | delay_mid (trim) | Flag (ns) | Phase error (ps) | delay_mid (lock) | vctrl (V) | Kick ratio | vref at flag (mV) | Residual, lock deck (mV) | Residual, precharge bench, run J (mV) | Block benches |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | ss, 1.32 V, -10 C, wcs | 4 | 0.8831 | 831.2 | 24.2 | 0.8869 | 0.6155 | 0.5755 | -0.04614 | -42.93 | -8.026 | all ran |
-| slow_hot | ss, 1.08 V, 85 C, wcs | 0 | 0.878 | 831.4 | 25.27 | 0.8844 | 0.4959 | 0.8963 | -5.463 | -56.82 | -19.22 | all ran |
-| fast_hot_low | ff, 1.08 V, 85 C, bcs | 4 | 0.9193 | 831.2 | 21.65 | 0.9174 | 0.5027 | 0.6204 | -0.04846 | -25.46 | -6.689 | all ran |
-| fast_wcs | ff, 1.32 V, 85 C, wcs | 6 | 0.9254 | 831.2 | 23.11 | 0.9213 | 0.6183 | 0.4714 | 0.04776 | -38.3 | -6.584 | all ran |
-| slow_bcs | ss, 1.08 V, -10 C, bcs | 0 | 0.8935 | 831.4 | 4.454 | 0.9018 | 0.514 | 0.7585 | -6.476 | -30.31 | -12.29 | ran, except dline_tt |
-| fast_cold_high | ff, 1.32 V, -10 C, bcs | 7 | 0.7684 | 831.2 | 53.58 | 0.7673 | 0.5576 | 0.1086 | 0.1474 | -19.22 | -3.083 | all ran |
+| slow_cold_high | ss, 1.32 V, -10 C, wcs | 4 | 0.8831 | 831.2 | 24.2 | 0.8869 | 0.6155 | 0.5755 | -0.04614 | -42.93 | -43.57 | all ran |
+| slow_hot | ss, 1.08 V, 85 C, wcs | 0 | 0.878 | 831.4 | 25.27 | 0.8844 | 0.4959 | 0.8963 | -5.463 | -56.82 | -58.54 | all ran |
+| fast_hot_low | ff, 1.08 V, 85 C, bcs | 4 | 0.9193 | 831.2 | 21.65 | 0.9174 | 0.5027 | 0.6204 | -0.04846 | -25.46 | -26.02 | all ran |
+| fast_wcs | ff, 1.32 V, 85 C, wcs | 6 | 0.9254 | 831.2 | 23.11 | 0.9213 | 0.6183 | 0.4714 | 0.04776 | -38.3 | -38.68 | all ran |
+| slow_bcs | ss, 1.08 V, -10 C, bcs | 0 | 0.8935 | 831.4 | 4.454 | 0.9018 | 0.514 | 0.7585 | -6.476 | -30.31 | -31.71 | ran, except dline_tt |
+| fast_cold_high | ff, 1.32 V, -10 C, bcs | 7 | 0.7684 | 831.2 | 53.58 | 0.7673 | 0.5576 | 0.1086 | 0.1474 | -19.22 | -19.64 | all ran |
 
-The lock deck and the trim bench met their rows at every crossing. The precharge bench's residual, taken against a
-mid tap that still moves, missed the plan's 5 mV at five crossings, and the line's block bench ran out of its window
-at slow_bcs (the schematic line there is slower than the bench allows for). Both are listed in signoff/pending. The
+The lock deck and the trim bench met their rows at every crossing; the kick ratio at slow_hot, 0.896, is the
+closest to its limit of any run. The precharge residual misses the review's 5 mV at every corner and crossing (run J
+agrees with the lock deck's figure within 2 mV at the three corners), and the line's block bench ran out of its
+window at slow_bcs (the schematic line there is slower than the bench allows for). Both are listed in
+signoff/pending. The
 crossing fast_cold_high (ff, 1.32 V, -10 C) was added because the mid tap is fastest there; it set the bank unit.
 
 ### Mismatch
 
-Eight fixed seeds at tt (run H for the line and the pump, run I for the register), the figures that the model will
+Eight fixed seeds at tt (run H for the line and the register, run J for the pump), the figures that the model will
 take. The line's DNL is that of its bins at the locked control, without the registers.
 
 | Figure | Bench | Mean | Sigma | Worst | Unit |
@@ -151,9 +156,10 @@ take. The line's DNL is that of its bins at the locked control, without the regi
 | line DNL of the 32 bins at the locked control | trim | 0.0417 | 0.0154 | 0.0743 | LSB |
 | locked control | trim | 0.5553 | 0.0008 | 0.5563 | V |
 | line delay at the mid tap after the search | trim | 0.897 | 0.0021 | 0.899 | periods |
-| mid tap less vctrl, pump settled | precharge | -15.9 | 26.0 | -47.3 | mV |
-| precharge residual (against the moving tap) | precharge | -7.65 | 0.56 | -8.70 | mV |
-| pump up/down mismatch | precharge | -3.89 | 3.69 | -9.85 | % |
+| mid tap less vdd/2, settled (run J) | precharge | 11.4 | 27.3 | 62.7 | mV |
+| precharge residual against the settled tap (run J) | precharge | -35.0 | 2.0 | -39.2 | mV |
+| pump up/down mismatch, bias settled (run J) | precharge | -0.35 | 3.78 | -6.23 | % |
+| Icp (run J) | precharge | 137.6 | 7.4 | 149.2 | uA |
 | register input offset | offset | -7.1 | 69.1 | 124.0 | mV |
 | register input offset at 3 mV/ps | offset | -2.4 | 23.0 | 41.3 | ps |
 | register input offset | offset | -0.0076 | 0.0738 | 0.132 | LSB |
