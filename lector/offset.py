@@ -139,8 +139,7 @@ def main(argv=None):
     except (spice.SpiceError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         status = 1
-    end = os.times()
-    print(f"cpu_s = {end.children_user + end.children_system - start.children_user - start.children_system:.1f}")
+    print(f"cpu_s = {spice.children_cpu(start):.1f}")
     return status
 
 

@@ -44,8 +44,7 @@ def main(argv=None):
     for line in text.split("\n"):
         if "=" in line and not line.startswith(("Warning", "Note")):
             print(line)
-    end = os.times()
-    print(f"cpu_s = {end.children_user + end.children_system - start.children_user - start.children_system:.1f}")
+    print(f"cpu_s = {spice.children_cpu(start):.1f}")
     return 0
 
 

@@ -92,6 +92,12 @@ def stage(folder, point, seed=None, leaves=()):
     Path(folder, "cells.spice").write_text(cells + f".include {pdk_root() / KIT_CELLS}\n")
 
 
+def children_cpu(since):
+    """User plus system CPU seconds of the child processes reaped since the os.times() reading since."""
+    now = os.times()
+    return now.children_user + now.children_system - since.children_user - since.children_system
+
+
 def spiceinit(folder):
     root = pdk_root()
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]

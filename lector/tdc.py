@@ -31,7 +31,7 @@ GAP = 2.3e-9
 READ_AFTER = 2.0e-9
 NEAR_TAP = 5e-12
 IDLE_CYCLES = 8
-# the conversion deck's idle window, short because the whole macro costs about 3.5 s of CPU per simulated ns
+# the conversion deck's idle window, short because the whole macro costs about 5 s of CPU per simulated ns
 CONVERSION_IDLE_CYCLES = 4
 RELEASE_LEAD = 0.5e-9
 SEED = 20261221
@@ -397,9 +397,7 @@ def main(argv=None):
     except (spice.SpiceError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         status = 1
-    end = os.times()
-    cpu = end.children_user + end.children_system - start.children_user - start.children_system
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"cpu_minutes = {spice.children_cpu(start) / 60:.2f}")
     print("note: power_uw is not given: the search logic draws no current in ngspice and has no flow power report yet, so"
           " power_without_logic_uw leaves its share out")
     return status

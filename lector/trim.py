@@ -273,8 +273,7 @@ def main(argv=None):
     except (spice.SpiceError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         status = 1
-    end = os.times()
-    print(f"cpu_minutes = {(end.children_user + end.children_system - start.children_user - start.children_system) / 60:.3g}")
+    print(f"cpu_minutes = {spice.children_cpu(start) / 60:.3g}")
     return status
 
 
