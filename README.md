@@ -53,9 +53,10 @@ column over the cell. Taps leave on one side at the cell pitch. `make layout` wr
 | DRC (KLayout deck), LVS (Magic and netgen) | 0 errors, match | run F |
 | planted slip (the TopVia1 of each bank landing left out) | caught by LVS | run F |
 
-The first drawing put about 10 fF of wiring on each cell's mid node and about 4 fF on its tap. With such loads code
-0 took about 1.8 periods at slow_cold, against 1.10 on the schematic and the 1.25 allowed. The rows were rearranged,
-which brought mid to 6.4 fF with the first sizes, and the cell was resized for the drawn loads: feet 12 um at
+The first drawing put about 10 fF of wiring on each cell's mid node and about 4 fF on its tap (extracted). With such
+loads added to the first cut's schematic, hand runs of the trim bench gave code 0 about 1.8 periods at slow_cold,
+against 1.10 on the plain schematic (the first cut's tdc run at slow_cold) and the 1.25 allowed. The rows were
+rearranged, which brought mid to 6.4 fF with the first sizes (extracted), and the cell was resized for the drawn loads: feet 12 um at
 l = 1 um, heads 16.8 um, core 2.4/1.2 um, replica 5 um, bank unit 2.8 um.
 
 ## Results
@@ -114,14 +115,14 @@ out, changes the cell's topology and waits for its review.
 
 | Target | Limit | Best figure | Run |
 |---|---|---|---|
-| Icp of the pump (R2) | ≤ 50 uA | 150 uA, unchanged | design |
-| idle power at tt (R2) | ≤ 480 uW | 859 uW | run F |
-| kick ratio at every corner (R2) | ≤ 0.72 | 0.835 at slow_cold (0.896 at the crossing slow_hot) | runs F, G |
-| worst hit error at every corner (R3) | ≤ 0.8 LSB | 0.786 at slow_cold, none at tt (bubble) | run F |
-| register's sampling instant after its clock (R3) | ≤ 94 ps | 45.5 (tt), 67.0 (slow_cold), 23.4 (fast_hot) ps | run I |
-| precharge residual at every corner (R5) | within 5 mV | -34.1 (tt), -51.7 (slow_cold), -21.4 (fast_hot) mV; -19.6 to -58.5 mV at the crossings | runs F, J |
-| vref from its final value at the flag (R7) | within 5 mV | -12.5 mV at slow_cold | run F |
-| register input offset sigma (plan) | ≤ 5 mV | 69.1 mV (23.0 ps, 0.074 LSB) | run I |
+| Icp of the pump (R2) | ≤ 50 uA | 139 uA at tt (100 to 187 uA over corners and crossings), the 150 uA design unchanged | run J, extracted |
+| idle power at tt (R2) | ≤ 480 uW | 859 uW | run F, extracted |
+| kick ratio at every corner (R2) | ≤ 0.72 | 0.835 at slow_cold (0.896 at the crossing slow_hot) | runs F, G, extracted |
+| worst hit error at every corner (R3) | ≤ 0.8 LSB | 0.786 at slow_cold, none at tt (bubble) | run F, extracted |
+| register's sampling instant after its clock (R3) | ≤ 94 ps | 45.5 (tt), 67.0 (slow_cold), 23.4 (fast_hot) ps | run I, schematic |
+| precharge residual at every corner (R5) | within 5 mV | -34.1 (tt), -51.7 (slow_cold), -21.4 (fast_hot) mV; -19.6 to -58.5 mV at the crossings | runs F and J, extracted |
+| vref from its final value at the flag (R7) | within 5 mV | -12.5 mV at slow_cold | run F, extracted |
+| register input offset sigma (plan) | ≤ 5 mV | 69.1 mV (23.0 ps, 0.074 LSB) | runs H and I, schematic |
 | tdc bench CPU at every corner (R1) | ≤ 30 min | 31.7 to 32.4 min | run F |
 | whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 118.1 min | run F |
 
@@ -200,8 +201,9 @@ the cycles after the flag, and the other twenty are spread over the codes with a
 with its code, known delay and error. The search logic draws no current in ngspice, so power leaves out its share
 until the flow's power report exists.
 
-The analog trtol is kept at 7 under co-simulation (`set xtrtol=7`). It was checked once on a whole tt run of the
-first cut against trtol 1 (54.5 CPU minutes for the bench): with trtol 7 the lock deck took 4.5 CPU minutes and the
+The analog trtol is kept at 7 under co-simulation (`set xtrtol=7`). It was checked once on the first cut's
+schematics at tt, with the tdc bench of commit 3ebf1d0 (trtol 1, 54.5 CPU minutes for the bench) against the same
+bench with `set xtrtol=7` added (the change that commit 60650bb made): with trtol 7 the lock deck took 4.5 CPU minutes and the
 conversion deck 9.9, the phase error moved from 9.4 to 7.8 ps, the kick ratio from 0.555 to 0.540, the worst hit
 error from 0.697 to 0.693 LSB and the idle power from 567.8 to 569.9 uW.
 
