@@ -132,6 +132,17 @@ Precharge residual read on the release step
    The residual compared vctrl with the mid tap at the instant hold falls, where the tap steps by some 35 mV, so it
    read 1.2, -15.2 and 16.3 mV at tt, slow_cold and fast_hot. The tap is now read 0.5 ns before the release.
 
+Conversion deck stopped at a register's decision
+   With the register's skewed late clock the conversion deck stopped on 'timestep too small' at a register's decision
+   instant, at tt and at fast_hot. The deck's largest step is now 20 ps instead of 50 ps; reltol 1e-4 also ran
+   through but took over 25 CPU minutes for the deck alone.
+
+tdc bench over its 30 CPU minutes
+   On the extracted line the bench took 31.7 to 32.4 CPU minutes a corner (run F of the README's results), against
+   30. The line adds some 4,600 coupling capacitors, and the conversion deck's 20 ps step bound costs about a quarter
+   of its time. A shorter idle window (four periods) and a kick one period after the flag's cycles did not win it
+   back. This stays open.
+
 Trim search stopped at slow_cold on the extracted line
    Three faults showed on the first extracted run. The operating point did not converge at slow_cold, because the
    bank's load nodes behind off switches float at -10 C, so the deck sets 100 Gohm shunts. The first trial's sample
