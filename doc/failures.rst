@@ -139,8 +139,8 @@ Conversion deck stopped at a register's decision
 
 tdc bench over its 30 CPU minutes
    On the extracted line the bench took 31.7 to 32.4 CPU minutes a corner (run F of the README's results), against
-   30. The line adds some 4,600 coupling capacitors, and the conversion deck's 20 ps step bound costs about a quarter
-   of its time. A shorter idle window (four periods) and a kick one period after the flag's cycles did not win it
+   30. The line adds some 4,600 coupling capacitors, and the conversion deck with its 20 ps step bound took 17 CPU
+   minutes at tt, against 13.5 with a 50 ps bound before the register and the cell changed. A shorter idle window (four periods) and a kick one period after the flag's cycles did not win it
    back. This stays open.
 
 Trim search stopped at slow_cold on the extracted line
