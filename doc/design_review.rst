@@ -288,8 +288,10 @@ extracted line.
      - The trailing bank sits with its clock high while hit is low, but the lock deck loads every tap with the
        clock-low idle network of both banks.
      - low
-     - Not fixed yet.
-     - tdc.near_tap_hits
+     - The lock deck and the trim bench load each tap with the leading register's clock-low network and the
+       trailing register's clock-high network (side nodes grounded, tail on), both generated from the register's
+       netlist.
+     - tests/test_spice.py; tdc.near_tap_hits
    * - D11
      - The tap timing was averaged modulo the period, so a tap at the wrap would average half a period off.
      - low
@@ -298,7 +300,8 @@ extracted line.
    * - D12
      - The conversion deck checks vctrl and vref at time 0, where its initial conditions force them.
      - low
-     - Not fixed yet.
+     - Both are checked as the idle window opens (40 ns), within 5 mV of the lock deck's values, and the drift is
+       printed (vctrl_drift_mv, vref_drift_mv).
      - tdc at every corner
    * - D13
      - signoff/pending still listed the drawn line and its fault as not built.

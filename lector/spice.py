@@ -148,11 +148,15 @@ def expand(text, folder=".", depth=0):
 IDLE_LEVELS = {"clk": "vss", "late": "vss", "late_b": "vdd", "sidein": "vdd", "sideref": "vdd", "outin": "vdd",
                "outref": "vdd"}
 
+# the same nodes once a decision has settled with the clock high: the side nodes grounded by late
+HELD_LEVELS = {"clk": "vdd", "late": "vdd", "late_b": "vss", "sidein": "vss", "sideref": "vss"}
 
-def register_idle_network(text, name="register_idle"):
+
+def register_idle_network(text, name="register_idle", levels=None):
     """A subcircuit `name` (ports tap vref vdd vss) holding the devices of the hitreg subcircuit in text that touch its
-    input or its tail, with every other node at its level while the register's clock is low. It loads a tap as an
-    idle register does, at a small share of the register's devices."""
+    input or its tail, with every other node at its level in levels (those while the register's clock is low by
+    default). It loads a tap as an idle register does, at a small share of the register's devices."""
+    levels = IDLE_LEVELS if levels is None else levels
     lines = [line.split(";")[0].split("$")[0].strip() for line in text.split("\n")]
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt hitreg ")]
     if len(heads) != 1:
@@ -176,11 +180,17 @@ def register_idle_network(text, name="register_idle"):
         for node in nodes:
             if node in ("in", "tail", "vref", "vdd", "vss"):
                 mapped.append({"in": "tap"}.get(node, node))
-            elif node in IDLE_LEVELS:
-                mapped.append(IDLE_LEVELS[node])
+            elif node in levels:
+                mapped.append(levels[node])
             else:
-                raise SpiceError(f"hitreg's node {node} has no known level while the clock is low")
+                raise SpiceError(f"hitreg's node {node} has no known level in the register's idle state")
         kept.append(" ".join([words[0]] + mapped + words[5:]))
     if not any(" tap " in f" {line} " for line in kept):
         raise SpiceError("no device of hitreg has its gate on the input")
     return "\n".join([f".subckt {name} tap vref vdd vss"] + kept + [f".ends {name}"]) + "\n"
+
+
+def register_networks(text):
+    """The idle input networks of both banks: the leading bank waits with its clock low, the trailing bank, clocked
+    by the inverted hit, with its clock high and its last decision held."""
+    return register_idle_network(text) + register_idle_network(text, "register_held", HELD_LEVELS)

@@ -41,7 +41,7 @@ LEAVES = ["refin", "dline", "pfd", "chargepump", "hitdrv", "hitreg"]
 LOCK_PINS = ["ref", "en", "lock", "refd", "fbk", "run", "hold", "bank0", "bank1", "bank2"]
 HIT_PINS = ["ref", "hit", "en", "lock", "hclk_r", "hclk_f", "tap1", "tap32", "hold", "vctrl", "supply", "bank0", "bank1",
             "bank2", "vref"]
-START_TOLERANCE = 2e-3
+START_TOLERANCE = 5e-3
 TAP_NAMES = [f"tap{k}" for k in range(1, measure.TAPS + 1)]
 
 
@@ -142,7 +142,7 @@ class Bench:
         parameters = {"t_ramp": 20e-9, "t_edge": EDGE, "period": PERIOD, "t_en": t_en,
                       "t_step": 10e-12, "t_stop": t_stop, "t_max": 50e-12}
         deck = self.prepare("lock", "tdc_lock.sp", parameters, source)
-        (deck.parent / "registers.spice").write_text(spice.register_idle_network(spice.expand(self.cells)))
+        (deck.parent / "registers.spice").write_text(spice.register_networks(spice.expand(self.cells)))
         self.simulate(deck)
         folder = deck.parent
         pins = measure.read_wrdata(folder / "lock_pins.txt", LOCK_PINS)
@@ -293,10 +293,14 @@ class Bench:
         tap1, tap32 = tap_rises["tap1"], tap_rises["tap32"]
         supply = -pins["supply"]
 
-        # start state: the lock phase's vctrl, vref and code, and every tap running before the idle window ends
+        # start state: the lock phase's vctrl, vref and code still held as the idle window opens, since the deck's
+        # initial conditions force both nodes at time 0, and every tap running before the idle window ends
         for name in ("vctrl", "vref"):
-            if abs(pins[name][0] - locked[name]) > START_TOLERANCE:
-                raise MeasureError(f"{name} starts at {pins[name][0]:.4f} V, not at the lock phase's {locked[name]:.4f} V")
+            held = float(np.interp(t_idle, pins["time"], pins[name]))
+            self.figure(f"{name}_drift_mv", (held - locked[name]) * 1e3)
+            if abs(held - locked[name]) > START_TOLERANCE:
+                raise MeasureError(f"{name} is at {held:.4f} V as the idle window opens, not at the lock phase's "
+                                   f"{locked[name]:.4f} V")
         code = sum(int(np.interp(t_idle, pins["time"], pins[f"bank{bit}"]) > half) << bit for bit in range(3))
         if code != locked["code"]:
             raise MeasureError(f"the bank holds code {code}, not the lock phase's {locked['code']}")

@@ -81,7 +81,7 @@ def deck(vdd):
         "* each tap carries its two registers' idle inputs and its wire",
     ]
     for tap in TAPS:
-        lines += [f"xleading_{tap} {tap} vref vdd 0 register_idle", f"xtrailing_{tap} {tap} vref vdd 0 register_idle",
+        lines += [f"xleading_{tap} {tap} vref vdd 0 register_idle", f"xtrailing_{tap} {tap} vref vdd 0 register_held",
                   f"xwire_{tap} {tap} 0 cparasitic c=5f"]
     lines += [
         "",
@@ -249,7 +249,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     spice.stage(folder, point, args.seed, ["dline"])
     register = (spice.ROOT / "circuit" / "hitreg.sp").read_text()
-    (folder / "registers.spice").write_text(spice.register_idle_network(register))
+    (folder / "registers.spice").write_text(spice.register_networks(register))
     (folder / "trim.sp").write_text(deck(vdd))
 
     start = os.times()

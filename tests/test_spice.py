@@ -17,6 +17,23 @@ def test_idle_network_keeps_the_input_and_tail_devices_at_their_idle_levels():
                            "xdin vss tap vss vss sg13_lv_nmos w=0.3u l=0.13u"]
 
 
+def test_held_network_has_the_clock_and_side_nodes_high_and_low_the_other_way():
+    text = spice.register_networks((CASES / "hitreg_small.sp").read_text())
+    held = text[text.index(".subckt register_held"):].strip().split("\n")
+    assert held[0] == ".subckt register_held tap vref vdd vss"
+    assert held[1:-1] == ["xtail tail vdd vss vss sg13_lv_nmos w=2u l=0.13u",
+                          "xin vss tap tail vss sg13_lv_nmos w=0.7u l=0.13u",
+                          "xref vss vref tail vss sg13_lv_nmos w=0.7u l=0.13u",
+                          "xdin vdd tap vdd vss sg13_lv_nmos w=0.3u l=0.13u"]
+    assert text.startswith(".subckt register_idle tap vref vdd vss")
+
+
+def test_held_network_refuses_a_node_with_no_held_level():
+    text = (CASES / "hitreg_small.sp").read_text().replace("xdin late in late", "xdin outin in late")
+    with pytest.raises(spice.SpiceError):
+        spice.register_networks(text)
+
+
 def test_idle_network_refuses_an_unknown_node():
     text = (CASES / "hitreg_small.sp").read_text().replace("xin sidein", "xin sidemid")
     with pytest.raises(spice.SpiceError):
