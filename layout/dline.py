@@ -14,13 +14,22 @@ SIZES = {
     "xp": (2.4, 0.13, 2),
     "xn": (1.2, 0.13, 1),
     "xfoot": (12.0, 1.0, 2),
-    "xs0n": (0.3, 0.13, 1),
-    "xs0p": (0.6, 0.13, 1),
-    "xs1n": (0.6, 0.13, 2),
-    "xs1p": (1.2, 0.13, 2),
-    "xs2n": (1.2, 0.13, 4),
-    "xs2p": (2.4, 0.13, 4),
+    "xs0n": (0.15, 0.13, 1),
+    "xs0p": (0.3, 0.13, 1),
+    "xs1n": (0.3, 0.13, 1),
+    "xs1p": (0.6, 0.13, 1),
+    "xs2n": (0.6, 0.13, 2),
+    "xs2p": (1.2, 0.13, 2),
+    "xt0n": (0.15, 0.13, 1),
+    "xt0p": (0.3, 0.13, 1),
+    "xt1n": (0.3, 0.13, 1),
+    "xt1p": (0.6, 0.13, 1),
+    "xt2n": (0.6, 0.13, 2),
+    "xt2p": (1.2, 0.13, 2),
+    "xc0": (1.97, 1.97),
     "xc": (2.8, 2.8),
+    # None leaves the trim out
+    "xtrim": (1.7, 1.7),
     # input mux and its dummy
     "xpa": (2.0, 0.13, 2),
     "xpr": (2.0, 0.13, 2),
@@ -42,7 +51,8 @@ SIZES = {
     "xvf": (1.0, 1.0, 1),
     "xcv": (30.0, 30.0),
 }
-BANK_UNITS = (1, 2, 4)
+# capacitor and unit count of bits 0 to 2, alike on mid and on the tap
+BANK = (("xc0", 1), ("xc", 1), ("xc", 2))
 VREF_CAPS = 3
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -153,7 +163,7 @@ class Transistor:
         w, l, fingers = sizes(name)
         self.sheet = sheet
         self.x0, self.y0, self.l, self.fingers, self.flip = x0, y0, l, fingers, flip
-        self.finger = w / fingers
+        self.finger = footprint(name)
         self.pitch = l + 0.38
         self.width = 0.3 + fingers * self.pitch
         sheet.place(cells[device_cell(name, kind)], x0, y0)
@@ -188,7 +198,8 @@ class Transistor:
             sheet.rect(M1, self.strip(i), side[0], self.strip(i) + 0.16, side[1])
         sheet.rect(M1, self.source_reach[0], source[2], self.source_reach[1], source[3])
         sheet.rect(M1, self.drain_reach[0], drain[2], self.drain_reach[1], drain[3])
-        last = self.x0 + 0.34 + self.l + (self.fingers - 1) * self.pitch
+        # the strip ends flush with the last finger, since a step there is too close to a short finger's strip
+        last = self.x0 + 0.37 + self.l + (self.fingers - 1) * self.pitch
         poly = (y0 - 0.37, y0 - 0.07) if self.flip else (y0 + f + 0.07, y0 + f + 0.37)
         sheet.rect(POLY, self.x0 - 0.43, poly[0], last, poly[1])
         sheet.square(CONT, self.gate_x, self.gate_y, 0.16)
@@ -201,9 +212,11 @@ def width(name):
     return 0.3 + fingers * (l + 0.38)
 
 
-def bank_height(unit):
-    """The height of one cell's column of bank capacitors, landings included."""
-    return sum(1.98 + units * (unit + 0.6) - 0.55 for units in BANK_UNITS) + 1.65 * (len(BANK_UNITS) - 1)
+def footprint(name):
+    """The drawn height of one finger. The kit draws a finger under 0.3 um on a 0.3 um dogbone, so its straps sit as
+    for 0.3 um."""
+    w, _, fingers = sizes(name)
+    return max(w / fingers, 0.3)
 
 
 def sizes(name):
@@ -235,8 +248,8 @@ def device_cell(name, kind):
 
 
 def device_requests(names_kinds):
-    requests = {"cmim_xc": ("cmim", {"w": um(SIZES["xc"][0]), "l": um(SIZES["xc"][1])}),
-                "cmim_xcv": ("cmim", {"w": um(SIZES["xcv"][0]), "l": um(SIZES["xcv"][1])})}
+    capacitors = [name for name in ("xc0", "xc", "xtrim", "xcv") if SIZES.get(name)]
+    requests = {f"cmim_{name}": ("cmim", {"w": um(SIZES[name][0]), "l": um(SIZES[name][1])}) for name in capacitors}
     for name, kind in names_kinds:
         w, l, fingers = sizes(name)
         requests[device_cell(name, kind)] = (kind, {"w": um(w), "l": um(l), "ng": fingers})
@@ -244,89 +257,117 @@ def device_requests(names_kinds):
 
 
 class DelayCell:
-    """One starved cell with its range bank.
+    """One starved cell with its range bank split between mid and the tap.
 
-    Rows from the substrate rail up: the two feet, the NMOS bank switches, the NMOS core, then in the well the PMOS
-    core (flipped, so that its gates and drains face the NMOS core), the PMOS bank switches and the two heads. Each
-    local net runs on one vertical Metal2 track, and each gate that the whole line shares runs on a Metal3 bus at its
-    row's gate pad. The bank capacitors sit over the cell.
+    Rows from the substrate rail up: the feet, the NMOS bank switches, the NMOS core, then in the well the PMOS core
+    (flipped, so that its gates and drains face the NMOS core), the PMOS bank switches and the heads. The first stage
+    and mid's switches take the left half of the pitch; the second stage and the tap's switches repeat them half a
+    pitch to the right, except for the second core pair, whose gate pads sit on mid's track. Each local net runs on one
+    vertical Metal2 track, and each gate that the whole line shares runs on a Metal3 bus at its row's gate pad. The
+    bank capacitors of each node stand in a column over its own half.
     """
 
     ROWS = [
-        [("xfoot", "nmos", "vctrl")],
-        [("xfoot", "nmos", "vctrl")],
-        [("xs2n", "nmos", "bank2")],
-        [("xs1n", "nmos", "bank1")],
-        [("xs0n", "nmos", "bank0")],
+        [("xfoot", "nmos", "vctrl"), ("xfoot", "nmos", "vctrl")],
+        [("xs2n", "nmos", "bank2"), ("xt2n", "nmos", "bank2")],
+        [("xs1n", "nmos", "bank1"), ("xt1n", "nmos", "bank1")],
+        [("xs0n", "nmos", "bank0"), ("xt0n", "nmos", "bank0")],
         [("xn", "nmos", None), ("xn", "nmos", None)],
         [("xp", "pmos", None), ("xp", "pmos", None)],
-        [("xs0p", "pmos", "bank0b")],
-        [("xs1p", "pmos", "bank1b")],
-        [("xs2p", "pmos", "bank2b")],
-        [("xhead", "pmos", "vp")],
-        [("xhead", "pmos", "vp")],
+        [("xs0p", "pmos", "bank0b"), ("xt0p", "pmos", "bank0b")],
+        [("xs1p", "pmos", "bank1b"), ("xt1p", "pmos", "bank1b")],
+        [("xs2p", "pmos", "bank2b"), ("xt2p", "pmos", "bank2b")],
+        [("xhead", "pmos", "vp"), ("xhead", "pmos", "vp")],
     ]
-    FLIPPED = {6}
+    FLIPPED = {5}
 
-    # track columns: the gate pads at the left, load0, load1, foot1 and top1, mid, foot2 with out and top2, load2;
-    # mid keeps 0.8 um to its neighbours, which each run along only one half of it
+    # track columns of the left half: the gate pads, load0 to load2, foot1 and top1, then mid with vss and vdd;
+    # mid keeps 1.2 um to its neighbours on both sides, and so does the tap in the right half
     LEFT = 0.5
-    SIDE1 = 0.68 + 2 * 0.43
-    MID = SIDE1 + 0.8
-    SIDE2 = MID + 0.8
-    LOADS = (0.68, 0.68 + 0.43, SIDE2 + 0.43)
+    PAD = LEFT - 0.28
+    LOADS = (0.68, 1.11, 1.54)
+    SIDE = 1.97
+    NODE = SIDE + 1.2
+    ORDER = (1, 0, 2)
 
     def __init__(self, cells):
         self.sheet = Sheet("dline_cell")
         self.cells = cells
-        self.unit = mim(cells["cmim_xc"])
-        widest = max(width(name) for row in self.ROWS for name, _, _ in row[:1])
-        second = max(width(name) for name in ("xn", "xp"))
-        # The next cell's gate pads keep a track's space from the rightmost load, and the tap runs beside the
-        # capacitor column, out of the Metal5 plate.
-        rightmost = max(self.LOADS) + 0.43 - self.LEFT + 0.28
-        self.pitch = snap(max(widest + 0.74, self.MID + 0.28 + second + 0.3, rightmost, self.unit[0] + 2.0) + 0.02)
+        self.columns = {
+            "mid": [(BANK[bit][0], BANK[bit][1], f"load{bit}") for bit in self.ORDER],
+            "out": [(BANK[bit][0], BANK[bit][1], f"tload{bit}") for bit in self.ORDER],
+        }
+        if SIZES.get("xtrim"):
+            self.columns["mid"].append(("xtrim", 1, "mid"))
+        strip = max(self.strip(cap) for groups in self.columns.values() for cap, _, _ in groups)
+        widest = max(width(name) for row in self.ROWS for name, _, _ in row)
+        # The two columns keep TopMetal1's space from each other and from the next cell's, and the tap keeps mid's
+        # spacing from the next cell's gate pads.
+        half = max(strip + 1.64, self.NODE + 1.2 - self.PAD, widest + 0.74)
+        self.half = snap(half)
+        self.pitch = 2 * self.half
         self.build()
 
+    def strip(self, cap):
+        """The width of a group's TopMetal1 strip: the kit's top plate, and never under TopMetal1's width."""
+        plates = self.cells[f"cmim_{cap}"].get_polygons(layer=TM1[0], datatype=TM1[1])
+        xs = [corner[0] for polygon in plates for corner in polygon.bounding_box()]
+        return max(1.64, max(xs) - min(xs))
+
+    def column_height(self, groups):
+        """The height of one column of bank capacitors, landings included."""
+        heights = [1.98 + units * (mim(self.cells[f"cmim_{cap}"])[1] + 0.6) - 0.55 for cap, units, _ in groups]
+        return sum(heights) + 1.65 * (len(groups) - 1)
+
     def build(self):
-        sheet, cells, pitch = self.sheet, self.cells, self.pitch
-        left = self.LEFT
-        self.buses = []
+        sheet, cells, pitch, half = self.sheet, self.cells, self.pitch, self.half
+        self.buses, pads = [], []
         rows, y0 = [], 0.95
         for number, row in enumerate(self.ROWS):
-            finger = max(sizes(name)[0] / sizes(name)[2] for name, _, _ in row)
+            finger = max(footprint(name) for name, _, _ in row)
             flip = number in self.FLIPPED
             placed = []
             for index, (name, kind, bus) in enumerate(row):
-                x0 = left if index == 0 else self.MID + 0.28
+                if index == 0:
+                    x0 = self.LEFT
+                else:
+                    x0 = self.LEFT + half if bus else self.NODE + 0.28
                 placed.append(Transistor(sheet, cells, name, kind, x0, y0, flip))
                 if bus:
-                    self.buses.append((bus, placed[-1]))
+                    pads.append(placed[-1])
+                    if index == 0:
+                        self.buses.append((bus, placed[-1]))
             rows.append(placed)
             y0 += finger + 1.12
-        (foot1,), (foot2,), (s2n,), (s1n,), (s0n,), (n1, n2), (p1, p2), (s0p,), (s1p,), (s2p,), (head1,), (head2,) = rows
+        ((foot1, foot2), (s2n, t2n), (s1n, t1n), (s0n, t0n), (n1, n2), (p1, p2), (s0p, t0p), (s1p, t1p), (s2p, t2p),
+         (head1, head2)) = rows
         self.nwell_bottom = (n1.y0 + n1.finger + p1.y0) / 2
-        self.height = snap(max(head2.top + 0.77, bank_height(self.unit[1]) + 1.8))
+        tallest = max(self.column_height(groups) for groups in self.columns.values())
+        self.height = snap(max(head2.top + 0.77, tallest + 1.8))
 
-        # tracks; the switches meet mid on their sides nearer the core
-        x_in = n1.gate_x
-        x_mid = self.MID
-        x_load = list(self.LOADS)
-        self.x_in, self.x_out = x_in, self.SIDE2
+        # tracks; the switches meet their node on the sides nearer the core
+        x_mid, x_out = self.NODE, self.NODE + half
+        side1, side2 = self.SIDE, self.SIDE + half
+        self.x_in, self.x_out = self.PAD, x_out
         links = [
-            ("vss", x_mid, [(None, 0.0), (foot1, "s"), (foot2, "s")]),
-            ("foot1", self.SIDE1, [(foot1, "d"), (n1, "s")]),
-            ("foot2", self.SIDE2, [(foot2, "d"), (n2, "s")]),
-            ("load2", x_load[2], [(s2n, "s"), (s2p, "d")]),
-            ("load1", x_load[1], [(s1n, "s"), (s1p, "d")]),
-            ("load0", x_load[0], [(s0n, "s"), (s0p, "d")]),
+            ("vss", x_mid, [(None, 0.0), (foot1, "s")]),
+            ("vss", x_out, [(None, 0.0), (foot2, "s")]),
+            ("foot1", side1, [(foot1, "d"), (n1, "s")]),
+            ("foot2", side2, [(foot2, "d"), (n2, "s")]),
+        ]
+        for bit, (n, p, tn, tp) in enumerate([(s0n, s0p, t0n, t0p), (s1n, s1p, t1n, t1p), (s2n, s2p, t2n, t2p)]):
+            links.append((f"load{bit}", self.LOADS[bit], [(n, "s"), (p, "d")]))
+            links.append((f"tload{bit}", self.LOADS[bit] + half, [(tn, "s"), (tp, "d")]))
+        links += [
             ("mid", x_mid, [(s2n, "d"), (s1n, "d"), (s0n, "d"), (n1, "d"), (n2, "g"), (p1, "d"), (p2, "g"),
                             (s0p, "s"), (s1p, "s"), (s2p, "s")]),
-            ("in", x_in, [(n1, "g"), (p1, "g")]),
-            ("out", self.SIDE2, [(n2, "d"), (p2, "d")]),
-            ("top1", self.SIDE1, [(p1, "s"), (head1, "d")]),
-            ("top2", self.SIDE2, [(p2, "s"), (head2, "d")]),
-            ("vdd", x_mid, [(head1, "s"), (head2, "s"), (None, self.height - 0.3)]),
+            ("out", x_out, [(t2n, "d"), (t1n, "d"), (t0n, "d"), (n2, "d"), (p2, "d"), (t0p, "s"), (t1p, "s"),
+                            (t2p, "s")]),
+            ("in", self.x_in, [(n1, "g"), (p1, "g")]),
+            ("top1", side1, [(p1, "s"), (head1, "d")]),
+            ("top2", side2, [(p2, "s"), (head2, "d")]),
+            ("vdd", x_mid, [(head1, "s"), (None, self.height - 0.3)]),
+            ("vdd", x_out, [(head2, "s"), (None, self.height - 0.3)]),
         ]
         self.tracks = {}
         for net, x, ports in links:
@@ -349,78 +390,90 @@ class DelayCell:
                 device.finish()
 
         # gates shared by the line
-        for net, device in self.buses:
+        for device in pads:
             sheet.via(1, 3, device.gate_x, device.gate_y)
+        for net, device in self.buses:
             sheet.rect(M3, 0, device.gate_y - 0.1, pitch, device.gate_y + 0.1)
 
         # input and output pads for the links between cells, in the gap between the core rows; the input track
         # reaches on past the PMOS gate for the line input of the first cell
-        low, high = self.tracks["out"][1:]
-        self.y_link = snap((low + high) / 2)
+        self.y_link = snap((n2.drain_y + p2.drain_y) / 2)
         self.y_line = snap(self.y_link + 0.6)
         assert self.y_line + 0.6 < s0p.gate_y, "the core rows leave no room for the line input"
-        sheet.track(M2, x_in, self.tracks["in"][2], self.y_line)
-        sheet.via(2, 3, x_in, self.y_link)
-        sheet.rect(M3, x_in - 0.145, self.y_link - 0.1, x_in + 0.6, self.y_link + 0.1)
-        self.x_tap = self.x_out
-        sheet.via(2, 3, self.x_out, self.y_link)
+        sheet.track(M2, self.x_in, self.tracks["in"][2], self.y_line)
+        sheet.via(2, 3, self.x_in, self.y_link)
+        sheet.rect(M3, self.x_in - 0.145, self.y_link - 0.1, self.x_in + 0.6, self.y_link + 0.1)
+        # The tap rises beside its column's risers, as close as the next cell's input pad allows.
+        self.x_tap = x_out + 0.7
+        sheet.via(2, 3, x_out, self.y_link)
         sheet.via(3, 4, self.x_tap, self.y_link)
-        right = max(self.x_out, self.x_tap) + 0.145
-        sheet.rect(M3, min(min(self.x_out, self.x_tap) - 0.145, right - 0.74), self.y_link - 0.1, right,
-                   self.y_link + 0.1)
+        sheet.rect(M3, x_out - 0.145, self.y_link - 0.1, self.x_tap + 0.145, self.y_link + 0.1)
 
         # well
         sheet.rect(NWELL, 0, self.nwell_bottom, pitch, self.height + 0.24)
 
-        self.bank((s2n, s1n, s0n), x_load)
+        self.bank()
 
-    def bank(self, switches, x_load):
-        """The bank's unit capacitors in one column over the cell, each bit landing on Metal5 below its units."""
+    def bank(self):
+        """Each node's capacitors in one column over its half, each group landing on Metal5 below its units."""
         sheet, pitch = self.sheet, self.pitch
-        across, unit = self.unit
-        # the strip covers the kit cell's own top plate, whose rim grows with the unit
-        plates = self.cells["cmim_xc"].get_polygons(layer=TM1[0], datatype=TM1[1])
-        rim = max(0.05, -min(corner[0] for polygon in plates for corner in polygon.bounding_box()))
-        middle = self.x_tap - 1.0 - across / 2
-        groups = [1, 0, 2]
-        # The vref plate lies below the rail, so these keep half of TopMetal1's space from it.
-        y = snap(max(0.85, (self.height - bank_height(unit)) / 2))
-        holes, landings = [], {}
-        for bit in groups:
-            landing = y + 0.82
-            landings[bit] = landing
-            # a hole that would leave a plate strip narrower than Metal5's width at the cell's edge reaches the edge
-            edge = middle - 0.56 if middle - 0.56 >= 0.3 else 0.0
-            holes.append(gdstk.rectangle((edge, landing - 0.56), (middle + 0.56, landing + 0.56)))
-            sheet.square(M5, middle, landing, 0.62)
-            sheet.square(TV1, middle, landing, 0.42)
-            sheet.square(V4, middle, landing, 0.19)
-            sheet.square(TM1, middle, landing, 1.64)
-            first = landing + 1.16
-            for count in range(BANK_UNITS[bit]):
-                sheet.place(self.cells["cmim_xc"], middle - across / 2, first + count * (unit + 0.6))
-            top = first + BANK_UNITS[bit] * (unit + 0.6) - 0.55
-            sheet.rect(TM1, middle - across / 2 - rim, y, middle + across / 2 + rim, top)
-            y = top + 1.65
-        # The plate leaves the tap's wire, which keeps it a third lighter.
-        holes.append(gdstk.rectangle((self.x_tap - 0.4, self.y_link - 0.6), (pitch, self.height)))
-        plate = gdstk.boolean(gdstk.rectangle((0, 0), (pitch, self.height)), holes, "not", layer=M5[0], datatype=M5[1])
+        holes = []
+        # The vref plate lies below the rail, so the columns keep half of TopMetal1's space from it.
+        bottom = 0.85
+        taken = [device.gate_y for _, device in self.buses] + [self.y_link, self.y_line]
+        for node, groups in self.columns.items():
+            middle = self.tracks[node][0]
+            y, landings = bottom, {}
+            for cap, units, net in groups:
+                across, unit = mim(self.cells[f"cmim_{cap}"])
+                strip = self.strip(cap)
+                landing = y + 0.82
+                landings[net] = landing
+                # a hole that would leave a plate strip narrower than Metal5's width at the cell's edge reaches the edge
+                edge = middle - 0.56 if middle - 0.56 >= 0.3 else 0.0
+                holes.append(gdstk.rectangle((edge, landing - 0.56), (middle + 0.56, landing + 0.56)))
+                sheet.square(M5, middle, landing, 0.62)
+                sheet.square(TV1, middle, landing, 0.42)
+                sheet.square(V4, middle, landing, 0.19)
+                sheet.square(TM1, middle, landing, 1.64)
+                first = landing + 1.16
+                for count in range(units):
+                    sheet.place(self.cells[f"cmim_{cap}"], middle - across / 2, first + count * (unit + 0.6))
+                top = first + units * (unit + 0.6) - 0.55
+                sheet.rect(TM1, middle - strip / 2, y, middle + strip / 2, top)
+                y = top + 1.65
+            if node == "out":
+                # the plate leaves the tap's wire above the column, which keeps it lighter
+                holes.append(gdstk.rectangle((self.x_tap - 0.8, top + 0.55), (self.x_tap + 0.8, self.height)))
+            # mid's column keeps clear of the same place, so that both columns are wired alike
+            tap = (middle + self.x_tap - self.x_out, self.y_link, self.height)
+            self.risers(middle, groups, landings, list(taken), tap)
+        shifted = [hole.copy().translate(offset, 0) for hole in holes for offset in (-pitch, 0, pitch)]
+        plate = gdstk.boolean(gdstk.rectangle((0, 0), (pitch, self.height)), shifted, "not", layer=M5[0],
+                              datatype=M5[1])
         sheet.cell.add(*plate)
 
-        # Each bit leaves its Metal2 track on Metal3 at the free level nearest its landing and rises on Metal4.
-        taken = [device.gate_y for _, device in self.buses] + [self.y_link, self.y_line]
+    def risers(self, middle, groups, landings, taken, tap):
+        """Each group leaves its Metal2 track on Metal3 at the free level nearest its landing and rises on Metal4.
+        The trim, on mid, is placed last, so that the bits of both columns are wired alike."""
+        sheet = self.sheet
         plans = []
-        for bit in groups:
-            _, low, high = self.tracks[f"load{bit}"]
-            landing = landings[bit]
+        for _, _, net in groups:
+            x_track, low, high = self.tracks[net]
+            landing = landings[net]
             levels = [snap(low + 0.05 * n) for n in range(int((high - low) / 0.05) + 1)]
             start = min((y for y in levels if all(abs(y - other) > 0.5 for other in taken)),
                         key=lambda y: abs(y - landing))
             taken.append(start)
-            plans.append((abs(start - landing), bit, start, landing))
+            plans.append((net == "mid", abs(start - landing), net, x_track, start, landing))
         risers = []
 
         def clear(x, low, high, landing):
+            x_tap, tap_low, tap_high = tap
+            if low < tap_high + 0.5 and high > tap_low - 0.5 and abs(x - x_tap) < 0.45:
+                return False
+            if x != middle and tap_low - 0.5 < landing < tap_high + 0.5:
+                return False
             for other, other_low, other_high, other_landing in risers:
                 if x == other and low < other_high + 0.5 and high > other_low - 0.5:
                     return False
@@ -430,14 +483,14 @@ class DelayCell:
                     return False
             return True
 
-        for _, bit, start, landing in sorted(plans):
+        for _, _, net, x_track, start, landing in sorted(plans):
             low, high = span(start, landing)
             x = next((x for x in (middle, middle + 0.45, middle - 0.45) if clear(x, low, high, landing)), None)
             if x is None:
-                raise SystemExit(f"no room for the riser of bank bit {bit}")
+                raise SystemExit(f"no room for the riser of {net}")
             risers.append((x, low, high, landing))
-            sheet.via(2, 3, x_load[bit], start)
-            sheet.run(M3, start, x_load[bit], x)
+            sheet.via(2, 3, x_track, start)
+            sheet.run(M3, start, x_track, x)
             sheet.via(3, 4, x, start)
             sheet.track(M4, x, start, landing)
             if x != middle:
@@ -504,13 +557,13 @@ class Stack:
         rows, y0 = [], 0.95
         for device, source, gate, drain in nmos:
             rows.append((Transistor(sheet, cells, device, "nmos", 0.5, y0), source, gate, drain))
-            y0 += sizes(device)[0] / sizes(device)[2] + 1.12
+            y0 += footprint(device) + 1.12
         if y0 - 1.12 + 0.31 > well:
             raise SystemExit(f"{name}: the NMOS rows reach into the well")
         y0 = max(y0, well + 0.31)
         for device, source, gate, drain in pmos:
             rows.append((Transistor(sheet, cells, device, "pmos", 0.5, y0), source, gate, drain))
-            y0 += sizes(device)[0] / sizes(device)[2] + 1.12
+            y0 += footprint(device) + 1.12
         if y0 - 1.12 + 0.47 + 0.22 > height - 0.55:
             raise SystemExit(f"{name}: the PMOS rows reach the well tie")
 

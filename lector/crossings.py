@@ -22,7 +22,7 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)")
 
 # figures held to a row, by the bench that prints them
 BOUNDS = {
-    "trim": {"delay_mid_periods": (0.75, 1.25)},
+    "trim": {"delay_mid_periods": (0.75, 1.25), "duty_growth_ps": (-150, 150)},
     "lock": {"flag_time_ns": (None, 1000), "phase_error_ps": (None, 78), "delay_mid_periods": (0.75, 1.25),
              "vctrl_v": (0.35, 0.75), "kick_ratio": (0.0, 0.9)},
     "precharge": {"precharge_residual_mv": (-5, 5)},

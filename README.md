@@ -192,8 +192,9 @@ among them 5 fF on each tap for its run to the register banks.
 | benches/tdc_lock.sp | refin, dline, pfd, chargepump and the search logic, every tap loaded by the idle input network of its two registers | supply ramp, en, the search, lock, the phase error and the tap timing over the 8 cycles from the flag, then one period 312.5 ps longer (kick ratio) |
 | benches/tdc_hits.sp | the whole macro, the search held locked by its co-simulation wrapper until en falls | idle power over 4 periods, 20 hits on both edges, power at 2 MHz, en falling |
 
-The idle input network is generated from the register's netlist (the devices that touch its input and tail, at the
-levels they hold with the clock low). The conversion deck starts from an operating point at full supply with vctrl,
+The idle input networks are generated from the register's netlist (the devices that touch its input and tail): the
+leading register's at the levels they hold with the clock low, the trailing register's, whose clock is the inverted
+hit, with the clock high and the side nodes grounded. The conversion deck starts from an operating point at full supply with vctrl,
 vref and the code taken from the lock deck, because the pump's steering gates drain vctrl while a ramping supply is
 low, and it fails if that operating point fell back to a transient one. Twenty of the forty hit edges are placed in
 clusters within 12 ps of four tap crossings (one of them across the wrap from code 31 to 0), from the tap timing of
