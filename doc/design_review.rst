@@ -235,9 +235,9 @@ extracted line.
        mid alone and rise and fall differ with any difference between head and foot current.
      - high
      - The heads went back to 1.4 times the feet's ratio to the replica. The growth then still ran from +0.6 ns (tt)
-       to -0.3 ns (fast_hot), and no head width held it within 150 ps at all three corners. A bank split between mid
-       and out is the fix, a change of topology that waits for its own review. The trim bench now prints
-       duty_growth_ps.
+       to -0.3 ns (fast_hot), and no head width held it within 150 ps at all three corners. The bank is now split
+       between mid and out, with a fixed trim on mid (see the review of the split bank), and the growth is bounded by
+       the project's row duty_growth.
      - tdc.bubbles at every corner; trim.duty_growth_ps
    * - D3
      - At ff, 1.32 V and -10 C code 7 gave 0.70 periods, below the 0.75 allowed; the corners and crossings did not
@@ -300,8 +300,9 @@ extracted line.
    * - D12
      - The conversion deck checks vctrl and vref at time 0, where its initial conditions force them.
      - low
-     - Both are checked as the idle window opens (40 ns), within 5 mV of the lock deck's values, and the drift is
-       printed (vctrl_drift_mv, vref_drift_mv).
+     - Both are checked as the idle window opens (30 ns), within 5 mV of the lock deck's values, and the drift is
+       printed (vctrl_drift_mv, vref_drift_mv). vref is taken from the end of the lock deck, since at slow_cold it
+       still settles after the flag and drifted 5.5 mV from its value at the flag.
      - tdc at every corner
    * - D13
      - signoff/pending still listed the drawn line and its fault as not built.
@@ -362,3 +363,12 @@ not built.
 
 The review found the tap slew at vref at least 3.4 mV/ps at lock with the split (3.0 mV/ps only in a search trial,
 when no register samples), no change to kickback, and no change to the switched capacitance per code.
+
+The split was built with the fixes above. D10 was fixed first, so the trailing registers load the taps in their
+clock-high state. The cell has two capacitor columns, one over each half, at a pitch of 8.32 um, and out repeats
+mid's wiring along the switch rows (S4). A 1.7 um trim capacitor on mid (4.6 fF and about 2.3 fF of its wiring) was
+sized on the extracted line (S1). With it the growth at the kept code is -50 ps (slow_cold), +16 ps (tt) and +47 ps
+(fast_hot), and -67 to +55 ps at the six crossings, all within the project's row of 150 ps (S2). The trim bench
+bounds the growth at the code that the search keeps at each corner and crossing, not at every code. The trim and
+the tap's own switches slowed code 0 at slow_cold to 1.20 periods, against the 1.25 allowed (S3). These figures are
+run K of the README.

@@ -74,11 +74,27 @@ Bubble from pulling rise and fall apart
    loads mid alone, so any difference between head and foot current turns into a difference between rise and fall.
    The heads went back to 1.4 times that ratio (16.8 um), and the replica grew to 5 um so that the larger load on vp
    keeps its pole.
+   Even so the growth ran from +627 ps (tt, code 4) to -271 ps (fast_hot, code 7) on the drawn line, and a snapshot
+   bubbled at tt, because the ratio of head to foot current moves over the corners while the bank's load sat on mid
+   alone. The bank is now split equally between mid and the tap, and a 1.7 um trim capacitor on mid makes up for the
+   registers and the wire that the tap carries. On the extracted line the growth stays within 70 ps at every corner
+   and crossing.
+
+Second stage scaled in place of the trim
+   A second stage with heads, feet and core 1.25 or 1.4 times the first, and the tap's half of the bank scaled
+   alike, would balance the nodes without adding capacitance. In the trim bench on the schematic with estimated
+   wiring it gave a growth of -1.9 ns at tt (1.25 times), and no edge reached fbk in the delay measure at
+   slow_cold. It was dropped without finding the cause, and the fixed trim on mid was kept.
 
 Power of the drawn line
    The wider cell that keeps code 0 under 1.25 periods at slow_cold on the drawn line runs at tt with code 4 of
    12 fF units on every mid node, and the idle power at tt rose from 568 uW (first cut, schematic) to 859 uW (run F
-   of the README's results). The power row stays open.
+   of the README's results). The power row stays open. With the split bank the search keeps code 2 at tt, and the
+   idle power is 830 uW (run K): the pump steers 150 uA from the supply through the mid tap all the time (180 uW),
+   the replica draws 98 uA (118 uW), and the rest, about 530 uW by difference, is mostly the line switching near
+   100 fF a cell at 100 MHz (an estimate from these figures, not a separate run). Meeting
+   600 uW needs a pump near 50 uA with a loop capacitance several times smaller, which the long feet (l = 1 um,
+   9.6 pF of gates) do not allow; see the attempts under loop power and gain.
 
 Hit registers and hit driver
 ----------------------------
@@ -135,7 +151,17 @@ Precharge residual read on the release step
 Conversion deck stopped at a register's decision
    With the register's skewed late clock the conversion deck stopped on 'timestep too small' at a register's decision
    instant, at tt and at fast_hot. The deck's largest step is now 20 ps instead of 50 ps; reltol 1e-4 also ran
-   through but took over 25 CPU minutes for the deck alone.
+   through but took over 25 CPU minutes for the deck alone. With the split bank it stopped again at fast_hot, at
+   131.157 ns, where a hit on the leading bank lands on a tap crossing. A larger itl4 (50, 200) and gmin 1e-11 stopped
+   at the same instant. The same deck with every hit 1 ps later ran through, and so did method=trap; the two agreed
+   within 0.02 LSB on the worst error and 2 uW on power (runs outside CI, on the waveforms of run K's lock deck). A
+   stop on 'timestep too small' now earns the conversion deck one more run with every hit 1 ps later, and the bench
+   says so in a note.
+
+vref drifting in the conversion deck
+   The conversion deck took vref from the lock deck at the flag, where at slow_cold it still settles (-12 mV from
+   its final value), and vref drifted 5.5 mV by the idle window, past the 5 mV that the deck's start check allows.
+   vref is now taken from the end of the lock deck.
 
 tdc bench over its 30 CPU minutes
    On the extracted line the bench took 31.7 to 32.4 CPU minutes a corner (run F of the README's results), against

@@ -34,6 +34,7 @@ IDLE_CYCLES = 8
 # the conversion deck's idle window, short because the whole macro costs about 5 s of CPU per simulated ns
 CONVERSION_IDLE_CYCLES = 4
 RELEASE_LEAD = 0.5e-9
+RETRY_SHIFT = 1e-12
 SEED = 20261221
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -199,10 +200,12 @@ class Bench:
         if "flag" in result and np.any(window):
             self.figure("vctrl_v", float(np.mean(analog["vctrl"][window])))
         result["vctrl"] = float(np.interp(at, analog["time"], analog["vctrl"]))
+        final = float(np.mean(analog["vref"][analog["time"] >= time[-1] - IDLE_CYCLES * PERIOD]))
         if "flag" in result:
-            final = float(np.mean(analog["vref"][analog["time"] >= time[-1] - IDLE_CYCLES * PERIOD]))
             self.figure("vref_at_flag_mv", (np.interp(at, analog["time"], analog["vref"]) - final) * 1e3)
-        result["vref"] = float(np.interp(at, analog["time"], analog["vref"]))
+        # vref still settles after the flag at slow_cold, and the hits come later, so the conversion deck takes it
+        # from the end of the lock phase
+        result["vref"] = final
         result["code"] = code
 
         # one period made longer, after the flag's eight cycles
@@ -260,10 +263,8 @@ class Bench:
             now, edge = best[0], -edge
         return schedule
 
-    def conversion(self, locked, delays):
-        t_idle, t_hits = 40e-9, 83e-9
-        ref_edges, _ = self.reference(1e-9, 500e-9, -1)
-        schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
+    def hits_deck(self, locked, schedule):
+        """The conversion deck for the hit pin edges in schedule, en falling after the last."""
         t_en_fall = schedule[-1][0] + READ_AFTER + 3e-9
         t_stop = t_en_fall + 10e-9
         _, source = self.reference(1e-9, t_stop + PERIOD, -1)
@@ -277,8 +278,26 @@ class Bench:
         extra += f'.model search_logic d_cosim simulation="ivlng" sim_args=["./search_locked.vvp", "+code={locked["code"]}"] delay=1p\n'
         parameters = {"t_step": 10e-12, "t_stop": t_stop, "t_max": 20e-12, "vctrl_start": locked["vctrl"], "vref_start": locked["vref"],
                       "code": locked["code"]}
-        deck = self.prepare("hits", "tdc_hits.sp", parameters, extra)
-        self.simulate(deck)
+        return self.prepare("hits", "tdc_hits.sp", parameters, extra)
+
+    def conversion(self, locked, delays):
+        t_idle, t_hits = 30e-9, 73e-9
+        ref_edges, _ = self.reference(1e-9, 500e-9, -1)
+        schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
+        try:
+            deck = self.hits_deck(locked, schedule)
+            self.simulate(deck)
+        except spice.SpiceError as error:
+            # gear stopped once at a register's decision on a near-tap hit (fast_hot), and the same hits 1 ps
+            # later ran through, so such a stop earns one more run, never two
+            if "timestep too small" not in str(error).lower():
+                raise
+            self.note(f"the conversion deck stopped ({str(error)[:120]}); it runs once more with every hit "
+                      f"{RETRY_SHIFT * 1e12:g} ps later")
+            schedule = [(time + RETRY_SHIFT, edge) for time, edge in schedule]
+            deck = self.hits_deck(locked, schedule)
+            self.simulate(deck)
+        t_en_fall = schedule[-1][0] + READ_AFTER + 3e-9
         folder = deck.parent
         faults = measure.operating_point_faults((folder / "tdc_hits.log").read_text(errors="replace"))
         if faults:

@@ -39,3 +39,47 @@ def test_plan_fails_when_reference_ends():
     bench = object.__new__(tdc.Bench)
     with pytest.raises(MeasureError):
         bench.plan(OFFSETS, (2e-10, 2e-10), 100e-9, REFS[:12])
+
+
+class Stop(Exception):
+    pass
+
+
+def conversion_runs(errors, monkeypatch, folder):
+    """The hit schedules that the conversion deck was built for, when its runs raise errors in turn."""
+    bench = object.__new__(tdc.Bench)
+    (folder / "tdc_hits.log").write_text("")
+    built, outcomes = [], list(errors)
+
+    def hits_deck(locked, schedule):
+        built.append([time for time, _ in schedule])
+        return folder / "tdc_hits.sp"
+
+    def simulate(deck):
+        error = outcomes.pop(0)
+        if error:
+            raise tdc.spice.SpiceError(error)
+
+    def stop(*_):
+        raise Stop
+
+    bench.hits_deck, bench.simulate, bench.note = hits_deck, simulate, lambda text: None
+    bench.reference = lambda *_: (REFS, "")
+    monkeypatch.setattr(tdc.measure, "operating_point_faults", stop)
+    locked = {"offsets": [offset % tdc.PERIOD for offset in OFFSETS]}
+    with pytest.raises((Stop, tdc.spice.SpiceError)) as raised:
+        bench.conversion(locked, (200e-12, 230e-12))
+    return built, raised.type
+
+
+def test_conversion_runs_once_more_with_later_hits_after_a_timestep_stop(monkeypatch, tmp_path):
+    built, stopped = conversion_runs(["tdc_hits.sp: TRAN:  Timestep too small; time = 1.3e-07", None], monkeypatch,
+                                     tmp_path)
+    assert stopped is Stop and len(built) == 2
+    assert np.allclose(np.subtract(built[1], built[0]), tdc.RETRY_SHIFT)
+
+
+@pytest.mark.parametrize("errors", [["Timestep too small", "Timestep too small"], ["singular matrix"]])
+def test_conversion_gives_up_on_a_second_stop_or_another_error(errors, monkeypatch, tmp_path):
+    built, stopped = conversion_runs(errors, monkeypatch, tmp_path)
+    assert stopped is tdc.spice.SpiceError and len(built) == len(errors)

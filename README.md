@@ -40,24 +40,30 @@ the count latched on the falling edge, so the count is never read near the edge 
 ## The drawn line
 
 dline is drawn by `layout/dline.py` (gdstk, with the kit's PCells made through KLayout's Python module): cells 0'
-to 33 in one row at a pitch of 4.82 um, the input mux and its dummy, the replica bias and the vref decoupling
-(three 30 um cap_cmim) beside and below the row, and the three-bit bank inside each cell, its unit capacitors in a
-column over the cell. Taps leave on one side at the cell pitch. `make layout` writes build/layout/dline.gds.
+to 33 in one row at a pitch of 8.32 um, the input mux and its dummy, the replica bias and the vref decoupling
+(three 30 um cap_cmim) beside and below the row, and the range bank inside each cell. The bank is split between the
+cell's inner node mid and its tap, each with its own column of capacitors over its half of the cell, and the trim
+capacitor on mid tops mid's column. The tap's half repeats mid's along the switch rows, so both nodes carry alike
+wiring. Taps leave on one side at the cell pitch. `make layout` writes build/layout/dline.gds.
 
 ![The drawn delay line](doc/dline_layout.png)
 
 | Figure | Value | Run |
 |---|---|---|
-| dline.area_um2 | 14310 um² | run F |
-| dline.wiring_fF (capacitance-only extraction) | 2019 fF | run F |
-| DRC (KLayout deck), LVS (Magic and netgen) | 0 errors, match | run F |
-| planted slip (the TopVia1 of each bank landing left out) | caught by LVS | run F |
+| dline.area_um2 | 18180 um² | run K |
+| dline.wiring_fF (capacitance-only extraction) | 2609 fF | run K |
+| wiring on mid and on the tap, cell 16 (sum of its extracted capacitors) | 8.55 fF, 8.91 fF | run K |
+| DRC (KLayout deck), LVS (Magic and netgen) | 0 errors, match | run K |
+| planted slip (the TopVia1 of each bank landing left out) | caught by LVS | run K |
 
 The first drawing put about 10 fF of wiring on each cell's mid node and about 4 fF on its tap (extracted). With such
 loads added to the first cut's schematic, hand runs of the trim bench gave code 0 about 1.8 periods at slow_cold,
 against 1.10 on the plain schematic (the first cut's tdc run at slow_cold) and the 1.25 allowed. The rows were
-rearranged, which brought mid to 6.4 fF with the first sizes (extracted), and the cell was resized for the drawn loads: feet 12 um at
-l = 1 um, heads 16.8 um, core 2.4/1.2 um, replica 5 um, bank unit 2.8 um.
+rearranged, which brought mid to 6.4 fF with the first sizes (extracted), and the cell was resized for the drawn
+loads: feet 12 um at l = 1 um, heads 16.8 um, core 2.4/1.2 um, replica 5 um, bank unit 2.8 um. With the bank on mid
+alone a tap's high time grew along the line by +627 ps at tt (run F) and a snapshot bubbled, so the bank was split
+between mid and the tap, with a 1.7 um trim capacitor on mid for what the tap carries beyond mid (its registers and
+the run to them). On the extracted line the growth is now within 70 ps at every corner and crossing (run K).
 
 ## Results
 
