@@ -200,9 +200,12 @@ among them 5 fF on each tap for its run to the register banks.
 
 The idle input networks are generated from the register's netlist (the devices that touch its input and tail): the
 leading register's at the levels they hold with the clock low, the trailing register's, whose clock is the inverted
-hit, with the clock high and the side nodes grounded. The conversion deck starts from an operating point at full supply with vctrl,
-vref and the code taken from the lock deck, because the pump's steering gates drain vctrl while a ramping supply is
-low, and it fails if that operating point fell back to a transient one. Twenty of the forty hit edges are placed in
+hit, with the clock high and the side nodes grounded. The conversion deck starts from an operating point at full
+supply with vctrl and the code taken from the lock deck at the flag and vref from the lock deck's end (it still
+settles after the flag at slow_cold), because the pump's steering gates drain vctrl while a ramping supply is low.
+It fails if that operating point fell back to a transient one, or if vctrl or vref has moved more than 5 mV when
+its idle window opens at 30 ns. A stop on 'timestep too small', which gear met once at a register's decision on a
+near-tap hit, earns the deck one more run with every hit 1 ps later, and the bench notes it. Twenty of the forty hit edges are placed in
 clusters within 12 ps of four tap crossings (one of them across the wrap from code 31 to 0), from the tap timing of
 the cycles after the flag, and the other twenty are spread over the codes with a fixed seed. Every snapshot is printed
 with its code, known delay and error. The search logic draws no current in ngspice, so power leaves out its share
