@@ -182,6 +182,11 @@ Hit clusters off the tap crossings
    input network, and the clusters are placed from the eight cycles after the flag, when the loop no longer moves
    the line after the reference kick. On the extracted first-cut line at tt five hits landed within 5 ps of a
    crossing.
+   With the split bank and the trailing registers' clock-high network, only two hits landed within 5 ps at
+   slow_cold (run K). The conversion deck's loop settles to a control about 6 mV below the lock deck's there (2 mV
+   at tt), so its far taps lagged the lock deck's by 79 ps at 61 ns, 22 ps at 121 ns and about 10 ps once settled
+   near 200 ns. The cause of the difference between the decks was not found. The hits now start at 110 ns, and the
+   clusters hold seven hits from 18 ps before to 18 ps after their crossings.
 
 Conversion phase started 330 ps off lock
    The conversion phase first started from a supply ramp with vctrl set to the lock phase's value. While the supply

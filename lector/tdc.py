@@ -231,7 +231,7 @@ class Bench:
     # conversion phase
 
     def plan(self, offsets, delays, start, ref_edges):
-        """Hit pin edges: clusters within 12 ps of four tap crossings (the wrap among them), the rest spread over
+        """Hit pin edges: clusters within 18 ps of four tap crossings (the wrap among them), the rest spread over
         the codes; rising and falling edges alternate at least GAP apart."""
         rng = np.random.default_rng(SEED)
         position = [offsets[-1] - PERIOD] + offsets
@@ -240,12 +240,14 @@ class Bench:
             whole = int(np.floor(x)) % measure.TAPS
             return position[whole] + (x - np.floor(x)) * (position[whole + 1] - position[whole])
 
-        shifts = np.array([-12, -6, 0, 6, 12]) * 1e-12
+        # The conversion deck's loop settles to a control a few mV from the lock deck's, so its far taps lag the
+        # lock deck's by up to 25 ps once the hits start; the clusters span 36 ps to keep hits on the crossings.
+        shifts = np.array([-18, -12, -6, 0, 6, 12, 18]) * 1e-12
         # clusters a quarter period apart, so that both edges of one cycle can take a cluster hit each half
         wanted = {+1: [at(0) + s for s in shifts] + [at(16) + s for s in shifts],
                   -1: [at(8) + s for s in shifts] + [at(24) + s for s in shifts]}
         for edge, first in ((+1, 1), (-1, 2)):
-            codes = np.arange(first, measure.TAPS, 3)[:HITS // 2]
+            codes = np.arange(first, measure.TAPS, 3)[:HITS - len(wanted[edge])]
             wanted[edge] += [at(code + rng.uniform(0.1, 0.9)) for code in codes]
         schedule, now, edge = [], start, +1
         delay = {+1: delays[0], -1: delays[1]}
@@ -281,7 +283,9 @@ class Bench:
         return self.prepare("hits", "tdc_hits.sp", parameters, extra)
 
     def conversion(self, locked, delays):
-        t_idle, t_hits = 30e-9, 73e-9
+        # hits wait some 80 ns after the idle window, while the loop settles from the lock deck's control to its
+        # own (about 6 mV lower at slow_cold)
+        t_idle, t_hits = 30e-9, 110e-9
         ref_edges, _ = self.reference(1e-9, 500e-9, -1)
         schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
         try:

@@ -31,7 +31,7 @@ def test_plan_places_clusters_on_tap_crossings():
     for time, kind in schedule:
         clock = time + (delays[0] if kind > 0 else delays[1])
         near += np.min(np.abs(crossings - clock)) <= 5e-12
-    # each cluster holds one edge on the crossing and two within 6 ps
+    # each cluster holds one edge on the crossing and two within 6 ps of it
     assert near >= 4
 
 

@@ -205,9 +205,11 @@ supply with vctrl and the code taken from the lock deck at the flag and vref fro
 settles after the flag at slow_cold), because the pump's steering gates drain vctrl while a ramping supply is low.
 It fails if that operating point fell back to a transient one, or if vctrl or vref has moved more than 5 mV when
 its idle window opens at 30 ns. A stop on 'timestep too small', which gear met once at a register's decision on a
-near-tap hit, earns the deck one more run with every hit 1 ps later, and the bench notes it. Twenty of the forty hit edges are placed in
-clusters within 12 ps of four tap crossings (one of them across the wrap from code 31 to 0), from the tap timing of
-the cycles after the flag, and the other twenty are spread over the codes with a fixed seed. Every snapshot is printed
+near-tap hit, earns the deck one more run with every hit 1 ps later, and the bench notes it. The hits start at
+110 ns, once the deck's loop has settled to its own control, which lies a few mV from the lock deck's. Twenty-eight
+of the forty hit edges are placed in clusters of seven, 6 ps apart from 18 ps before to 18 ps after four tap
+crossings (one of them across the wrap from code 31 to 0), from the tap timing of the cycles after the flag, and
+the other twelve are spread over the codes with a fixed seed. Every snapshot is printed
 with its code, known delay and error. The search logic draws no current in ngspice, so power leaves out its share
 until the flow's power report exists.
 
