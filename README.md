@@ -134,39 +134,38 @@ out, changes the cell's topology and waits for its review.
 
 ### Crossings
 
-Each block's shortest bench, the trim bench and the lock deck were run once at the crossings of the ranges (run G).
-The line is extracted in the trim and lock runs; the block benches are the schematics.
+Each block's shortest bench, the trim bench and the lock deck were run once at the crossings of the ranges (run L).
+The line is extracted in the trim, lock and precharge runs; the block benches are the schematics.
 
-| Crossing | Process, supply, temperature, passives | Code | delay_mid (trim) | Flag (ns) | Phase error (ps) | delay_mid (lock) | vctrl (V) | Kick ratio | vref at flag (mV) | Residual, lock deck (mV) | Residual, precharge bench, run J (mV) | Block benches |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | ss, 1.32 V, -10 C, wcs | 4 | 0.8831 | 831.2 | 24.2 | 0.8869 | 0.6155 | 0.5755 | -0.04614 | -42.93 | -43.57 | all ran |
-| slow_hot | ss, 1.08 V, 85 C, wcs | 0 | 0.878 | 831.4 | 25.27 | 0.8844 | 0.4959 | 0.8963 | -5.463 | -56.82 | -58.54 | all ran |
-| fast_hot_low | ff, 1.08 V, 85 C, bcs | 4 | 0.9193 | 831.2 | 21.65 | 0.9174 | 0.5027 | 0.6204 | -0.04846 | -25.46 | -26.02 | all ran |
-| fast_wcs | ff, 1.32 V, 85 C, wcs | 6 | 0.9254 | 831.2 | 23.11 | 0.9213 | 0.6183 | 0.4714 | 0.04776 | -38.3 | -38.68 | all ran |
-| slow_bcs | ss, 1.08 V, -10 C, bcs | 0 | 0.8935 | 831.4 | 4.454 | 0.9018 | 0.514 | 0.7585 | -6.476 | -30.31 | -31.71 | ran, except dline_tt |
-| fast_cold_high | ff, 1.32 V, -10 C, bcs | 7 | 0.7684 | 831.2 | 53.58 | 0.7673 | 0.5576 | 0.1086 | 0.1474 | -19.22 | -19.64 | all ran |
+| Crossing | Process, supply, temperature, passives | Code | delay_mid (trim) | Duty growth (ps) | Flag (ns) | Phase error (ps) | delay_mid (lock) | vctrl (V) | Kick ratio | vref at flag (mV) | Residual, lock deck (mV) | Residual, precharge bench (mV) | Block benches |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | ss, 1.32 V, -10 C, wcs | 2 | 0.9079 | -17.3 | 831.2 | 21.21 | 0.9136 | 0.624 | 0.5926 | -0.0478 | -42.02 | -43.4691 | all ran |
+| slow_hot | ss, 1.08 V, 85 C, wcs | 0 | 1.15 | 13.01 | 831.4 | 49.97 | 1.153 | 0.62 | 0.9386 | -4.643 | -56.43 | -58.4419 | all ran |
+| fast_hot_low | ff, 1.08 V, 85 C, bcs | 2 | 0.9124 | 54.71 | 831.2 | 25.19 | 0.9121 | 0.4984 | 0.6423 | -0.0645 | -24.45 | -25.9648 | all ran |
+| fast_wcs | ff, 1.32 V, 85 C, wcs | 4 | 0.8778 | 47.56 | 831.2 | 40.13 | 0.8778 | 0.5834 | 0.5888 | -0.2034 | -36.34 | -38.586 | all ran |
+| slow_bcs | ss, 1.08 V, -10 C, bcs | 0 | 1.156 | -67.45 | 831.4 | 7.071 | 1.162 | 0.5914 | 0.8753 | -6.208 | -30.08 | -31.6357 | all ran |
+| fast_cold_high | ff, 1.32 V, -10 C, bcs | 6 | 0.9336 | 29.32 | 831.1 | 11.02 | 0.9336 | 0.6179 | 0.5552 | -0.01045 | -18.32 | -19.5869 | all ran |
 
-The lock deck and the trim bench met their rows at every crossing; the kick ratio at slow_hot, 0.896, is the
-closest to its limit of any run. The precharge residual misses the review's 5 mV at every corner and crossing (run J
-agrees with the lock deck's figure within 2 mV at the three corners), and the line's block bench ran out of its
-window at slow_bcs (the schematic line there is slower than the bench allows for). Both are listed in
-signoff/pending. The
-crossing fast_cold_high (ff, 1.32 V, -10 C) was added because the mid tap is fastest there; it set the bank unit.
+The trim bench met its rows, the project's duty growth among them, at every crossing, and so did the lock deck,
+except for the kick ratio at slow_hot: 0.939 against 0.9 (0.896 before the bank was split). There code 0 locks near
+0.62 V, where the long feet give the least delay gain, and the resistor-biased pump its least current. It is listed
+in signoff/pending. The precharge residual misses the review's 5 mV at every crossing. The line's block bench, which
+ran out of its window at slow_bcs before the split, ran through at every crossing. The crossing fast_cold_high
+(ff, 1.32 V, -10 C) was added because the mid tap is fastest there; it set the bank unit.
 
 ### Mismatch
 
-Eight fixed seeds at tt (run H for the line and the register, run J for the pump), the figures that the model will
-take. The line's DNL is that of its bins at the locked control, without the registers.
+Eight fixed seeds at tt (run M), the figures that the model will take. The line's DNL is that of its bins at the
+locked control, without the registers.
 
 | Figure | Bench | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|---|
-| line DNL of the 32 bins at the locked control | trim | 0.0417 | 0.0154 | 0.0743 | LSB |
-| locked control | trim | 0.5553 | 0.0008 | 0.5563 | V |
-| line delay at the mid tap after the search | trim | 0.897 | 0.0021 | 0.899 | periods |
-| mid tap less vdd/2, settled (run J) | precharge | 11.4 | 27.3 | 62.7 | mV |
-| precharge residual against the settled tap (run J) | precharge | -35.0 | 2.0 | -39.2 | mV |
-| pump up/down mismatch, bias settled (run J) | precharge | -0.35 | 3.78 | -6.23 | % |
-| Icp (run J) | precharge | 137.6 | 7.4 | 149.2 | uA |
+| line DNL of the 32 bins at the locked control | trim | 0.0396 | 0.0046 | 0.0463 | LSB |
+| locked control | trim | 0.5588 | 0.0040 | 0.5638 | V |
+| line delay at the mid tap after the search | trim | 0.912 | 0.0077 | 0.9225 | periods |
+| mid tap less vdd/2, settled | precharge | 11.4 | 27.3 | 62.7 | mV |
+| precharge residual against the settled tap | precharge | -34.9 | 2.0 | -39.0 | mV |
+| pump up/down mismatch, bias settled | precharge | -0.69 | 3.46 | -6.78 | % |
 | register input offset | offset | -7.1 | 69.1 | 124.0 | mV |
 | register input offset at 3 mV/ps | offset | -2.4 | 23.0 | 41.3 | ps |
 | register input offset | offset | -0.0076 | 0.0738 | 0.132 | LSB |
