@@ -370,5 +370,7 @@ mid's wiring along the switch rows (S4). A 1.7 um trim capacitor on mid (4.6 fF 
 sized on the extracted line (S1). With it the growth at the kept code is -50 ps (slow_cold), +16 ps (tt) and +47 ps
 (fast_hot), and -67 to +55 ps at the six crossings, all within the project's row of 150 ps (S2). The trim bench
 bounds the growth at the code that the search keeps at each corner and crossing, not at every code. The trim and
-the tap's own switches slowed code 0 at slow_cold to 1.20 periods, against the 1.25 allowed (S3). These figures are
-run K of the README.
+the tap's own switches slowed code 0 at slow_cold to 1.20 periods, against the 1.25 allowed (S3), and the loop
+now locks there near 0.61 V, where the kick ratio rose from 0.84 to 0.88 (0.94 at the crossing slow_hot, over the
+0.9 limit). These figures are runs K and L of the README. In the tdc bench (run N) no snapshot bubbles at any corner,
+and the worst hit error is 0.55 (tt), 0.79 (slow_cold) and 0.53 (fast_hot) LSB.

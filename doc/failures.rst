@@ -155,8 +155,9 @@ Conversion deck stopped at a register's decision
    131.157 ns, where a hit on the leading bank lands on a tap crossing. A larger itl4 (50, 200) and gmin 1e-11 stopped
    at the same instant. The same deck with every hit 1 ps later ran through, and so did method=trap; the two agreed
    within 0.02 LSB on the worst error and 2 uW on power (runs outside CI, on the waveforms of run K's lock deck). A
-   stop on 'timestep too small' now earns the conversion deck one more run with every hit 1 ps later, and the bench
-   says so in a note.
+   second run with every hit 1 ps later after such a stop gave the figures of run N at fast_hot, but signoff voids
+   a run in which ngspice stopped (run O failed on it), so every hit is now placed 1 ps after its plan from the
+   start, which is the deck that that second run simulated at fast_hot.
 
 vref drifting in the conversion deck
    The conversion deck took vref from the lock deck at the flag, where at slow_cold it still settles (-12 mV from
@@ -166,8 +167,12 @@ vref drifting in the conversion deck
 tdc bench over its 30 CPU minutes
    On the extracted line the bench took 31.7 to 32.4 CPU minutes a corner (run F of the README's results), against
    30. The line adds some 4,600 coupling capacitors, and the conversion deck with its 20 ps step bound took 17 CPU
-   minutes at tt, against 13.5 with a 50 ps bound before the register and the cell changed. A shorter idle window (four periods) and a kick one period after the flag's cycles did not win it
-   back. This stays open.
+   minutes at tt, against 13.5 with a 50 ps bound before the register and the cell changed. A shorter idle window
+   (four periods) and a kick one period after the flag's cycles did not win it back. With the split bank the bench
+   took 29.7 minutes at tt with the idle window opening at 40 ns (run K). The window now opens at 30 ns, but the hits
+   had to wait until 110 ns for the conversion deck's loop to settle, and at fast_hot the conversion deck stops once
+   and runs again with later hits, so run N took 33.6 (tt), 32.7 (slow_cold) and 47.4 (fast_hot) minutes. This
+   stays open.
 
 Trim search stopped at slow_cold on the extracted line
    Three faults showed on the first extracted run. The operating point did not converge at slow_cold, because the
@@ -227,7 +232,7 @@ Worst hit error of 0.8 LSB
    The register's late clock was skewed, which moved its sampling instant from 62 to 45 ps after its clock at tt and
    from 103 to 67 ps at slow_cold. A 1 um bypass device sampled 5 to 10 ps sooner but raised the input offset by a
    third and was not kept. The worst error at slow_cold was 0.83 LSB on the drawn line before the bank unit grew to
-   2.8 um.
+   2.8 um. With the split bank it is 0.795 LSB there (runs N and O), which meets the target by 0.005 LSB.
 
 Precharge residual of 5 mV
    With the residual read before the release step, vctrl starts the first trial 34 mV (tt) and 52 mV (slow_cold)

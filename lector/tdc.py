@@ -34,7 +34,7 @@ IDLE_CYCLES = 8
 # the conversion deck's idle window, short because the whole macro costs about 5 s of CPU per simulated ns
 CONVERSION_IDLE_CYCLES = 4
 RELEASE_LEAD = 0.5e-9
-RETRY_SHIFT = 1e-12
+HIT_SHIFT = 1e-12
 SEED = 20261221
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -287,20 +287,12 @@ class Bench:
         # own (about 6 mV lower at slow_cold)
         t_idle, t_hits = 30e-9, 110e-9
         ref_edges, _ = self.reference(1e-9, 500e-9, -1)
-        schedule = self.plan(locked["offsets"], delays, t_hits, ref_edges)
-        try:
-            deck = self.hits_deck(locked, schedule)
-            self.simulate(deck)
-        except spice.SpiceError as error:
-            # gear stopped once at a register's decision on a near-tap hit (fast_hot), and the same hits 1 ps
-            # later ran through, so such a stop earns one more run, never two
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.note(f"the conversion deck stopped ({str(error)[:120]}); it runs once more with every hit "
-                      f"{RETRY_SHIFT * 1e12:g} ps later")
-            schedule = [(time + RETRY_SHIFT, edge) for time, edge in schedule]
-            deck = self.hits_deck(locked, schedule)
-            self.simulate(deck)
+        # gear stopped on 'timestep too small' at fast_hot, at a leading register's decision on a hit planned right on
+        # a tap crossing, and ran through with every hit 1 ps later; signoff voids any run in which ngspice stopped, so
+        # every hit is placed 1 ps after its plan
+        schedule = [(time + HIT_SHIFT, edge) for time, edge in self.plan(locked["offsets"], delays, t_hits, ref_edges)]
+        deck = self.hits_deck(locked, schedule)
+        self.simulate(deck)
         t_en_fall = schedule[-1][0] + READ_AFTER + 3e-9
         folder = deck.parent
         faults = measure.operating_point_faults((folder / "tdc_hits.log").read_text(errors="replace"))

@@ -45,41 +45,24 @@ class Stop(Exception):
     pass
 
 
-def conversion_runs(errors, monkeypatch, folder):
-    """The hit schedules that the conversion deck was built for, when its runs raise errors in turn."""
+def test_conversion_places_every_hit_a_fixed_shift_after_its_plan(monkeypatch, tmp_path):
     bench = object.__new__(tdc.Bench)
-    (folder / "tdc_hits.log").write_text("")
-    built, outcomes = [], list(errors)
+    (tmp_path / "tdc_hits.log").write_text("")
+    built = []
 
     def hits_deck(locked, schedule):
         built.append([time for time, _ in schedule])
-        return folder / "tdc_hits.sp"
-
-    def simulate(deck):
-        error = outcomes.pop(0)
-        if error:
-            raise tdc.spice.SpiceError(error)
+        return tmp_path / "tdc_hits.sp"
 
     def stop(*_):
         raise Stop
 
-    bench.hits_deck, bench.simulate, bench.note = hits_deck, simulate, lambda text: None
+    bench.hits_deck, bench.simulate = hits_deck, lambda deck: None
     bench.reference = lambda *_: (REFS, "")
     monkeypatch.setattr(tdc.measure, "operating_point_faults", stop)
     locked = {"offsets": [offset % tdc.PERIOD for offset in OFFSETS]}
-    with pytest.raises((Stop, tdc.spice.SpiceError)) as raised:
+    with pytest.raises(Stop):
         bench.conversion(locked, (200e-12, 230e-12))
-    return built, raised.type
-
-
-def test_conversion_runs_once_more_with_later_hits_after_a_timestep_stop(monkeypatch, tmp_path):
-    built, stopped = conversion_runs(["tdc_hits.sp: TRAN:  Timestep too small; time = 1.3e-07", None], monkeypatch,
-                                     tmp_path)
-    assert stopped is Stop and len(built) == 2
-    assert np.allclose(np.subtract(built[1], built[0]), tdc.RETRY_SHIFT)
-
-
-@pytest.mark.parametrize("errors", [["Timestep too small", "Timestep too small"], ["singular matrix"]])
-def test_conversion_gives_up_on_a_second_stop_or_another_error(errors, monkeypatch, tmp_path):
-    built, stopped = conversion_runs(errors, monkeypatch, tmp_path)
-    assert stopped is tdc.spice.SpiceError and len(built) == len(errors)
+    planned = [time for time, _ in bench.plan(locked["offsets"], (200e-12, 230e-12), 110e-9, REFS)]
+    assert len(built) == 1
+    assert np.allclose(np.subtract(built[0], planned), 1e-12, atol=1e-15)

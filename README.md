@@ -50,11 +50,11 @@ wiring. Taps leave on one side at the cell pitch. `make layout` writes build/lay
 
 | Figure | Value | Run |
 |---|---|---|
-| dline.area_um2 | 18180 um² | run K |
+| dline.area_um2 | 18180 um² | run O |
 | dline.wiring_fF (capacitance-only extraction) | 2609 fF | run K |
 | wiring on mid and on the tap, cell 16 (sum of its extracted capacitors) | 8.55 fF, 8.91 fF | run K |
-| DRC (KLayout deck), LVS (Magic and netgen) | 0 errors, match | run K |
-| planted slip (the TopVia1 of each bank landing left out) | caught by LVS | run K |
+| DRC (KLayout deck), LVS (Magic and netgen) | 0 errors, match | run O |
+| planted slip (the TopVia1 of each bank landing left out) | caught by LVS | run O |
 
 The first drawing put about 10 fF of wiring on each cell's mid node and about 4 fF on its tap (extracted). With such
 loads added to the first cut's schematic, hand runs of the trim bench gave code 0 about 1.8 periods at slow_cold,
@@ -67,70 +67,79 @@ the run to them). On the extracted line the growth is now within 70 ps at every 
 
 ## Results
 
-The figures below come from these runs of 2026-12-22:
+The figures below come from these runs of 2026-12-22, with the bank split between mid and the tap:
 
-- Run F: `time bash .ci/run` in a fresh clone of commit 92a7f26 with an empty HOME, on an 8-core machine. Its
+- Run K: on the working tree of commit b4f6643, `signoff run signoff/dline.toml --only drc,lvs,pex` (area, wiring,
+  DRC, LVS, and the planted slip on a copy), `signoff sim signoff/dline.toml trim` at the three corners, and
+  `python3 -m lector.trim` on the extracted line at the six crossings.
+- Run L: `make crossings JOBS=3` on the working tree of commit b4f6643 (outside CI), on the extracted line.
+- Run M: `make mismatch JOBS=4` on the working tree of commit fd6e691 (outside CI), on the extracted line.
+- Run N: `signoff sim signoff/lector.toml tdc` at the three corners at commit 7de6b38, on the extracted line.
+- Run O: `time bash .ci/run` in a fresh clone of commit 0003c5a with an empty HOME, on an 8-core machine. Its
   `signoff run` gave the trim bench on the extracted line alone (signoff/dline.toml) and the tdc bench with the line
   extracted and every other block as a schematic with estimated wire loads (signoff/lector.toml), at every corner.
-- Run G: `make crossings JOBS=4` on the working tree of commit 839271a (outside CI), on the extracted line.
-- Run H: `make mismatch JOBS=4` at commit 92a7f26 (outside CI), on the extracted line.
 - Run I: `python3 -m lector.run benches/blocks/hitreg_tt.sp` at tt, slow_cold and fast_hot, and
   `python3 -m lector.offset --seed N` for seeds 1 to 8 at tt, with the register as committed in 9ef39a8.
 - Run J: `python3 -m lector.run benches/precharge.sp --cells chargepump,dline` with the extracted line staged, at
-  the three corners, the six crossings and seeds 1 to 8 at tt, with the bench as committed after run F (currents
-  read after the pump's bias has started, the residual against the settled tap).
+  the three corners, the six crossings and seeds 1 to 8 at tt, before the split; its Icp figures stand, since the
+  pump has not changed.
+
+Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
+(crossings at 839271a) and run H (mismatch at 92a7f26).
 
 Every row of the specification's table at the three corners, with its margin (the distance to the nearest limit over
-the corners). The tdc figures are transistors with the line extracted; the trim figures are the extracted line alone.
+the corners). The tdc figures are transistors with the line extracted (run N; run O gave the same figures at tt and
+slow_cold, and its fast_hot run was voided by signoff after the conversion deck's first stop); the trim figures are
+the extracted line alone (run O).
 
 | Figure | Unit | Limit | tt | slow_cold | fast_hot | Margin |
 |---|---|---|---|---|---|---|
 | flag time after en | ns | ≤ 1000 | 831.2 | 831.4 | 831.2 | 169 ns |
-| last-tap phase error at the flag | ps | ≤ 78 | 25.72 | 5.893 | 15.42 | 52.3 ps |
-| line delay at the mid tap after the search (tdc) | periods | 0.75 to 1.25 | 0.8982 | 0.9284 | 0.9293 | 0.148 periods |
-| line delay at the mid tap after the search (trim, line alone) | periods | 0.75 to 1.25 | 0.896 | 0.9209 | 0.9352 | 0.146 periods |
-| locked vctrl | V | 0.35 to 0.75 | 0.557 | 0.5212 | 0.6229 | 0.127 V |
-| kick ratio |  | 0 to 0.9 | 0.6227 | 0.8352 | 0.4858 | 0.0648 |
-| worst hit error, both edges | LSB | ≤ 1 | no value (bubble) | 0.7862 | 0.5072 | 0.214 LSB where measured |
-| bubbles |  | 0 | 1 | 0 | 0 | missed at tt |
-| hits within 5 ps of a tap crossing |  | ≥ 4 | 8 | 7 | 7 | 3 |
+| last-tap phase error at the flag | ps | ≤ 78 | 22.96 | 14.23 | 2.381 | 55 ps |
+| line delay at the mid tap after the search (tdc) | periods | 0.75 to 1.25 | 0.9183 | 1.209 | 0.9814 | 0.041 periods |
+| line delay at the mid tap after the search (trim, line alone) | periods | 0.75 to 1.25 | 0.914 | 1.202 | 0.9844 | 0.048 periods |
+| locked vctrl | V | 0.35 to 0.75 | 0.563 | 0.6101 | 0.6526 | 0.0974 V |
+| kick ratio |  | 0 to 0.9 | 0.6581 | 0.8797 | 0.6967 | 0.0203 |
+| worst hit error, both edges | LSB | ≤ 1 | 0.5461 | 0.7949 | 0.5307 | 0.205 LSB |
+| bubbles |  | 0 | 0 | 0 | 0 | 0 |
+| hits within 5 ps of a tap crossing |  | ≥ 4 | 8 | 6 | 6 | 2 |
 | hits whose cycle count misses |  | 0 | 0 | 0 | 0 | 0 |
 | lock or hold wrong after en falls |  | 0 | 0 | 0 | 0 | 0 |
-| power with hits at 2 MHz, search logic left out (row at tt, open) | uW | ≤ 600 at tt | 872.1 | 396.1 | 1468 | -272 uW |
-| idle power, locked | uW |  | 859.2 | 385.9 | 1451 |  |
-| code kept by the search |  |  | 4 | 0 | 7 |  |
-| precharge residual | mV |  | -34.11 | -51.72 | -21.44 |  |
-| vref from its final value at the flag | mV |  | -0.02609 | -12.48 | 0.1336 |  |
-| phase error in the conversion deck's idle window | ps |  | 51.66 | 10.48 | 47.43 |  |
-| energy per hit above idle | pJ |  | 6.486 | 5.119 | 8.395 |  |
-| code 0 after the reference pin's rising edge | ps |  | 221.2 | 374.8 | 167 |  |
+| tap 32 high time less tap 1 high time (trim, project row) | ps | -150 to 150 | 15.7 | -49.64 | 47.28 | 100 ps |
+| power with hits at 2 MHz, search logic left out (row at tt, open) | uW | ≤ 600 at tt | 842.9 | 479.1 | 1455 |  |
+| idle power, locked | uW |  | 830.1 | 469.2 | 1439 |  |
+| code kept by the search |  |  | 2 | 0 | 5 |  |
+| precharge residual | mV |  | -33.14 | -51.38 | -20.25 |  |
+| vref from its final value at the flag | mV |  | -0.02638 | -12.07 | -0.03131 |  |
+| vctrl and vref drift in the conversion deck's first 30 ns | mV | within 5 | 2.101, 0.6339 | 0.9795, 2.648 | 3.674, 0.402 |  |
+| phase error in the conversion deck's idle window | ps |  | 96.7 | 73.26 | 83.55 |  |
+| energy per hit above idle | pJ |  | 6.415 | 4.962 | 8.182 |  |
+| code 0 after the reference pin's rising edge | ps |  | 158.3 | 356 | 110 |  |
 | hit pin to leading-edge bank | ps |  | 305.7 | 452.5 | 228.1 |  |
 | hit pin to trailing-edge bank | ps |  | 305.1 | 454.5 | 228 |  |
-| line DNL of the bins at the locked control (trim) | LSB |  | 0.01114 | 0.005472 | 0.004576 |  |
-| tap 32 high time less tap 1 high time (trim) | ps |  | 627.3 | -199.5 | -270.6 |  |
-| CPU of the tdc bench | min | ≤ 30 (review target) | 31.77 | 31.73 | 32.39 | -2.39 min |
-| CPU of the trim bench | min |  | 7.08 | 7.75 | 6.66 |  |
+| line DNL of the bins at the locked control (trim) | LSB |  | 0.00368 | 0.0152 | 0.002688 |  |
+| CPU of the tdc bench (run O; fast_hot holds the stopped first conversion run) | min | ≤ 30 (review target) | 36.45 | 36.63 | 52.75 | -22.8 min |
+| CPU of the trim bench | min |  | 7.4 | 8.22 | 7.13 |  |
 
 The search logic's share of power is not in these figures, and the transistors alone are already over the power
-limit at tt, so the power row stays open. The bubble at tt comes from the line itself: the bank loads mid alone, and
-with any difference between head and foot current a tap's high time grows along the line (duty_growth_ps of the
-trim bench), which bubbles a snapshot whose falling edge lies at the wrap. The remedy, a bank split between mid and
-out, changes the cell's topology and waits for its review.
+limit at tt, so the power row stays open. With the bank split between mid and the tap, a tap's high time no longer
+grows along the line by more than 70 ps at any corner or crossing, and no snapshot bubbles; with the bank on mid
+alone it grew by 627 ps at tt and one snapshot in forty bubbled at the wrap (run F).
 
 ### Review targets
 
 | Target | Limit | Best figure | Run |
 |---|---|---|---|
 | Icp of the pump (R2) | ≤ 50 uA | 139 uA at tt (100 to 187 uA over corners and crossings), the 150 uA design unchanged | run J, extracted |
-| idle power at tt (R2) | ≤ 480 uW | 859 uW | run F, extracted |
-| kick ratio at every corner (R2) | ≤ 0.72 | 0.835 at slow_cold (0.896 at the crossing slow_hot) | runs F, G, extracted |
-| worst hit error at every corner (R3) | ≤ 0.8 LSB | 0.786 at slow_cold, none at tt (bubble) | run F, extracted |
+| idle power at tt (R2) | ≤ 480 uW | 830 uW | run O, extracted |
+| kick ratio at every corner (R2) | ≤ 0.72 | 0.880 at slow_cold (0.939 at the crossing slow_hot, over the 0.9 limit) | runs O and L, extracted |
+| worst hit error at every corner (R3) | ≤ 0.8 LSB | 0.546 (tt), 0.795 (slow_cold), 0.531 (fast_hot) LSB, met | runs N and O, extracted |
 | register's sampling instant after its clock (R3) | ≤ 94 ps | 45.5 (tt), 67.0 (slow_cold), 23.4 (fast_hot) ps | run I, schematic |
-| precharge residual at every corner (R5) | within 5 mV | -34.1 (tt), -51.7 (slow_cold), -21.4 (fast_hot) mV; -19.6 to -58.5 mV at the crossings | runs F and J, extracted |
-| vref from its final value at the flag (R7) | within 5 mV | -12.5 mV at slow_cold | run F, extracted |
-| register input offset sigma (plan) | ≤ 5 mV | 69.1 mV (23.0 ps, 0.074 LSB) | runs H and I, schematic |
-| tdc bench CPU at every corner (R1) | ≤ 30 min | 31.7 to 32.4 min | run F |
-| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 118.1 min | run F |
+| precharge residual at every corner (R5) | within 5 mV | -33.1 (tt), -51.4 (slow_cold), -20.3 (fast_hot) mV; -18.3 to -56.4 mV at the crossings | runs N and L, extracted |
+| vref from its final value at the flag (R7) | within 5 mV | -12.1 mV at slow_cold | run N, extracted |
+| register input offset sigma (plan) | ≤ 5 mV | 69.1 mV (23.0 ps, 0.074 LSB) | runs M and I, schematic |
+| tdc bench CPU at every corner (R1) | ≤ 30 min | 36.5 (tt), 36.6 (slow_cold), 52.8 (fast_hot, with the stopped first run) min | run O |
+| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 149.5 min | run O |
 
 ### Crossings
 
@@ -177,12 +186,14 @@ which the model will add to each register's position. Run I gave the same offset
 
 ### CPU
 
-Run F took 40.5 minutes of wall time and 118.1 CPU minutes (117.8 user, 0.3 system) for the whole of `.ci/run` on
-an 8-core machine. The tdc bench took 31.8 (tt), 31.7 (slow_cold) and 32.4 (fast_hot) CPU minutes, over the review's
-30-minute target: the extracted line adds some 4,600 coupling capacitors, and the conversion deck needs a 20 ps
-step bound, without which it stopped on 'timestep too small' at a register's decision instant. The trim bench took
-7.1, 7.8 and 6.7 minutes. On a 2-core machine, which runs two corners at a time, the same CPU figures come to about
-60 minutes of wall time (an estimate; no 2-core run was made).
+Run O took 61.4 minutes of wall time and 149.5 CPU minutes (149.2 user, 0.4 system) for the whole of
+`.ci/run` on an 8-core machine. The tdc bench took 36.5 (tt), 36.6 (slow_cold) and 52.8 (fast_hot) CPU
+minutes, over the review's 30-minute target: the hits wait until 110 ns for the conversion deck's loop to settle,
+and at fast_hot the conversion deck stopped once on 'timestep too small' and ran again with later hits. The trim bench
+took 7.4, 8.2 and 7.1 minutes. The committed bench places every hit 1 ps later, so its fast_hot conversion deck is the
+second one of run N and should take about 33 minutes there in all. On a 2-core machine, which runs two corners at a
+time, that comes to about 90 minutes of wall time for the whole of `.ci/run`, against CI's 120 (an estimate; no
+2-core run was made, and no CI has run since that change).
 
 ## The tdc bench
 
@@ -203,8 +214,8 @@ hit, with the clock high and the side nodes grounded. The conversion deck starts
 supply with vctrl and the code taken from the lock deck at the flag and vref from the lock deck's end (it still
 settles after the flag at slow_cold), because the pump's steering gates drain vctrl while a ramping supply is low.
 It fails if that operating point fell back to a transient one, or if vctrl or vref has moved more than 5 mV when
-its idle window opens at 30 ns. A stop on 'timestep too small', which gear met once at a register's decision on a
-near-tap hit, earns the deck one more run with every hit 1 ps later, and the bench notes it. The hits start at
+its idle window opens at 30 ns. Every hit is placed 1 ps after its plan, because gear stopped on 'timestep too
+small' at fast_hot at a register's decision on a hit planned right on a tap crossing. The hits start at
 110 ns, once the deck's loop has settled to its own control, which lies a few mV from the lock deck's. Twenty-eight
 of the forty hit edges are placed in clusters of seven, 6 ps apart from 18 ps before to 18 ps after four tap
 crossings (one of them across the wrap from code 31 to 0), from the tap timing of the cycles after the flag, and
