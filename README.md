@@ -121,6 +121,11 @@ the extracted line alone (run O).
 | CPU of the tdc bench (run O; fast_hot holds the stopped first conversion run) | min | ≤ 30 (review target) | 36.45 | 36.63 | 52.75 | -22.8 min |
 | CPU of the trim bench | min |  | 7.4 | 8.22 | 7.13 |  |
 
+With every hit 1 ps after its plan, as committed after run O, the conversion decks of tt and slow_cold were run again
+from run N's lock decks (run P, `python3 -m lector.tdc --reuse` with the conversion deck rerun): no stop, no bubble,
+hits near a tap crossing 9 and 5, worst hit error 0.542 and 0.792 LSB, and 18.2 and 18.6 CPU minutes for the deck.
+At fast_hot the committed deck is the one that run N's second conversion run simulated.
+
 The search logic's share of power is not in these figures, and the transistors alone are already over the power
 limit at tt, so the power row stays open. With the bank split between mid and the tap, a tap's high time no longer
 grows along the line by more than 70 ps at any corner or crossing, and no snapshot bubbles; with the bank on mid
