@@ -267,7 +267,7 @@ class Bench:
 
     def hits_deck(self, locked, schedule):
         """The conversion deck for the hit pin edges in schedule, en falling after the last."""
-        t_en_fall = schedule[-1][0] + READ_AFTER + 3e-9
+        t_en_fall = en_fall(schedule)
         t_stop = t_en_fall + 10e-9
         _, source = self.reference(1e-9, t_stop + PERIOD, -1)
         hit_points = [(0, 0)]
@@ -293,7 +293,7 @@ class Bench:
         schedule = [(time + HIT_SHIFT, edge) for time, edge in self.plan(locked["offsets"], delays, t_hits, ref_edges)]
         deck = self.hits_deck(locked, schedule)
         self.simulate(deck)
-        t_en_fall = schedule[-1][0] + READ_AFTER + 3e-9
+        t_en_fall = en_fall(schedule)
         folder = deck.parent
         faults = measure.operating_point_faults((folder / "tdc_hits.log").read_text(errors="replace"))
         if faults:
@@ -389,6 +389,11 @@ class Bench:
         lock_falls = [time for time in edges(pins, "lock", -1) if time > t_en_fall]
         hold_rises = [time for time in edges(pins, "hold", +1) if time > t_en_fall]
         self.figure("release_errors", int(not lock_falls) + int(not hold_rises))
+
+
+def en_fall(schedule):
+    """When en falls in the conversion deck: once the last hit's snapshot has been read."""
+    return schedule[-1][0] + READ_AFTER + 3e-9
 
 
 def pwl(name, points):
