@@ -61,3 +61,13 @@ clean:
 .PHONY: layout
 layout: $(SETUP)
 	$(PYTHON) layout/dline.py build/layout/dline.gds
+
+# the search logic through the kit's stock OpenROAD flow
+.PHONY: flow
+flow: $(SETUP)
+	$(PYTHON) -m lector.flow
+
+# the search logic's self-checking bench around the model, and its reset test, in Icarus
+.PHONY: logic
+logic: $(SETUP)
+	$(PYTHON) -m lector.logic

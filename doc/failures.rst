@@ -94,7 +94,25 @@ Power of the drawn line
    the replica draws 98 uA (118 uW), and the rest, about 530 uW by difference, is mostly the line switching near
    100 fF a cell at 100 MHz (an estimate from these figures, not a separate run). Meeting
    600 uW needs a pump near 50 uA with a loop capacitance several times smaller, which the long feet (l = 1 um,
-   9.6 pF of gates) do not allow; see the attempts under loop power and gain.
+   9.6 pF of gates) do not allow; see the attempts under loop power and gain. A run of the extracted line alone at
+   the tt lock (vctrl 0.563 V, code 2, each tap with its two register inputs and its run, run Q) drew 482 uA, or
+   579 uW, with the replica's 98 uA in it. That leaves 21 uW of the 600 for the pump, its bias, the mid-tap divider,
+   the reference buffer, the detector and the logic. The line's share follows from the capacitance that code 0
+   carries at slow_cold, because the search keeps a line of about one period at the mid tap at every corner and the
+   feet pass about 2.2 times more current at tt than at slow_cold there. Meeting the row needs both a pump that
+   draws no current between its pulses and about a third less capacitance on every line node, which means a new
+   cell and a new drawing.
+
+Search logic
+------------
+
+Locked power of 40 uW
+   The plan gave the search logic 5 uW once its clock is gated after lock. The stock flow's power report of the
+   routed netlist, with the activity of a gate-level run in the locked state, gives 39.8 uW at the typical corner.
+   Most of it is the two clock trees, which the reference and refd keep toggling: fourteen buf_1, eight of them
+   delay buffers that balance the clock gate's branch, at about 1.6 uW each, and the gate's latch (4.6 uW). A
+   second latch gate on refd that stopped the two trial sample flops after lock left the total at 39.8 uW, since the
+   new latch and its tree cost what the flops saved, and it was not kept.
 
 Hit registers and hit driver
 ----------------------------

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import flow, measure, spice
 from .measure import MeasureError
 
 PERIOD = 10e-9
@@ -54,6 +54,7 @@ class Bench:
         self.figures = {}
         self.notes = []
         self.reuse = False
+        self.logic_power = None
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         self.header = Path(header).read_text() if header else spice.header(self.point)
@@ -382,8 +383,10 @@ class Bench:
         first, last = schedule[0][0] - 1e-9, schedule[-1][0] + 3e-9
         energy = measure.window_energy(pins["time"], supply, self.vdd, first, last) - idle * (last - first)
         self.figure("hit_energy_pj", energy / HITS * 1e12)
-        # power_uw itself waits for the search logic's share from the flow's power report, so its row stays unmet
-        self.figure("power_without_logic_uw", measure.hit_power(idle, [energy / HITS]) * 1e6)
+        # the search logic draws no current in ngspice, so its locked share comes from the flow's power report
+        analog = measure.hit_power(idle, [energy / HITS]) * 1e6
+        self.figure("power_without_logic_uw", analog)
+        self.figure("power_uw", analog + self.logic_power)
 
         # release
         lock_falls = [time for time in edges(pins, "lock", -1) if time > t_en_fall]
@@ -414,6 +417,7 @@ def main(argv=None):
     start = os.times()
     status = 0
     try:
+        bench.logic_power = flow.recorded_power()
         delays = bench.hit_clock()
         locked = bench.lock()
         if not args.lock_only:
@@ -422,8 +426,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         status = 1
     print(f"cpu_minutes = {spice.children_cpu(start) / 60:.2f}")
-    print("note: power_uw is not given: the search logic draws no current in ngspice and has no flow power report yet, so"
-          " power_without_logic_uw leaves its share out")
+    if status == 0 and not args.lock_only:
+        print(f"note: power_uw adds the search logic's locked power at the typical corner, {bench.logic_power:.4g} uW, "
+              "recorded from the stock flow's power report of the routed netlist (python3 -m lector.flow --record)")
     return status
 
 

@@ -54,11 +54,10 @@ def core():
     return lines
 
 
-def top():
+def banks():
     snaps = " ".join(f"snap_r{k}" for k in range(TAPS)) + " " + " ".join(f"snap_f{k}" for k in range(TAPS))
     lines = [
-        f".subckt lector vdd vss ref hit en lock {snaps}",
-        f"xcore vdd vss ref en lock {taps()} vref lector_core",
+        f".subckt lector_banks vdd vss hit hclk_r hclk_f {taps()} vref {snaps}",
         "xhit vdd vss hit hclk_r hclk_f hitdrv",
         "",
         "* leading-edge bank",
@@ -66,7 +65,18 @@ def top():
     lines += [f"xreg_r{k} vdd vss hclk_r tap{k} vref snap_r{k - 1} hitreg" for k in range(1, TAPS + 1)]
     lines += ["", "* trailing-edge bank"]
     lines += [f"xreg_f{k} vdd vss hclk_f tap{k} vref snap_f{k - 1} hitreg" for k in range(1, TAPS + 1)]
-    lines += [".ends lector"]
+    lines += [".ends lector_banks", ""]
+    return lines
+
+
+def top():
+    snaps = " ".join(f"snap_r{k}" for k in range(TAPS)) + " " + " ".join(f"snap_f{k}" for k in range(TAPS))
+    lines = [
+        f".subckt lector vdd vss ref hit en lock {snaps}",
+        f"xcore vdd vss ref en lock {taps()} vref lector_core",
+        f"xbanks vdd vss hit hclk_r hclk_f {taps()} vref {snaps} lector_banks",
+        ".ends lector",
+    ]
     return lines
 
 
@@ -77,7 +87,7 @@ def main():
     text += ["* co-simulation bridges of the search logic, at half the supply",
              ".model search_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
              ".model search_drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)", ""]
-    text += core() + top()
+    text += core() + banks() + top()
     text = "\n".join(text) + "\n"
     if "--check" in sys.argv[1:]:
         if OUT.read_text() != text:
