@@ -71,3 +71,9 @@ flow: $(SETUP)
 .PHONY: logic
 logic: $(SETUP)
 	$(PYTHON) -m lector.logic
+
+# the model bench at one corner by hand, on the extracted line
+.PHONY: model
+model: $(SETUP) layout
+	signoff extract signoff/dline.toml dline
+	$(PYTHON) -m lector.model --corner $(CORNER) --line build/extracted/dline.spice

@@ -24,8 +24,8 @@ Findings of the first review
      - A trial launches the reference's own edge along the run-mode path (run opens the mux in the low half-period and
        launch holds the input high), and the first trial flop samples fbk on a buffered refd. Each code step is at
        most 1.28.
-     - tdc.delay_mid_periods at every corner. The logic bench with delays just under and over one period is not
-       built yet.
+     - tdc.delay_mid_periods at every corner, and logic.failures (the logic bench decides every bank bit both ways,
+       with line delays just under and just over one period).
    * - 2
      - At slow_cold the hold transmission gate stalls vctrl near 0.43 V from a discharged filter, so code 0 runs at
        about 1.7 T and the loop settles at two periods.
@@ -48,7 +48,8 @@ Findings of the first review
      - Tap 32 alone drove the detector and the search flop, so the last bin widened by 0.17 to 0.33 LSB.
      - medium
      - fbk and the search's last input come from cell 33, so tap 32 is loaded like every tap.
-     - model.dnl_lsb and model.mid_tap_error_lsb, not built yet.
+     - model.dnl_lsb and model.mid_tap_error_lsb. The wrap bin is the one that misses the DNL limit in four mismatch
+       samples, for another cause (the pump's idle current; it is among the open items).
    * - 6
      - The error was taken against the continuous delay over T/32 while the decoder gives a floor, so a perfect
        converter erred by 0 to -1 LSB.
@@ -76,8 +77,9 @@ Findings of the first review
      - After lock the search stopped its clock, so a fall of en never passed its synchronizer.
      - medium
      - en clears the search asynchronously, synchronizer and clock gate included, and is released synchronously.
-     - tdc ends with en falling and prints release_errors (a row of the project's own). The logic bench with en
-       toggled in every phase is not built yet.
+     - tdc ends with en falling and prints release_errors (a row of the project's own). The logic bench toggles en
+       in the precharge, a trial, the settle count and after lock (logic.failures), and the reset test reads every
+       output after en falls from every phase (logic.unknown_outputs).
    * - 11
      - Seven whole-circuit runs of 25 minutes or more and seventeen model runs exceed the CI budget.
      - high
@@ -99,7 +101,7 @@ Findings of the first review
      - With cell 0' fed from the line input, a trial's input is one step, so refd had no next edge to sample on.
      - high
      - Cell 0' is fed through a dummy of the input mux that always passes refo.
-     - tdc.delay_mid_periods. The logic bench trials are not built yet.
+     - tdc.delay_mid_periods, and the logic bench's trials (logic.failures).
 
 Findings of the second review
 -----------------------------

@@ -65,6 +65,9 @@ alone a tap's high time grew along the line by +627 ps at tt (run F) and a snaps
 between mid and the tap, with a 1.7 um trim capacitor on mid for what the tap carries beyond mid (its registers and
 the run to them). On the extracted line the growth is now within 70 ps at every corner and crossing (run K).
 
+The datasheet (doc/datasheet.rst) gives the interface, the results with their runs, the linearity plots of the
+mismatch samples, the jitter estimate and the area.
+
 ## Results
 
 The figures below come from these runs of 2026-12-22, with the bank split between mid and the tap:
@@ -83,6 +86,19 @@ The figures below come from these runs of 2026-12-22, with the bank split betwee
 - Run J: `python3 -m lector.run benches/precharge.sp --cells chargepump,dline` with the extracted line staged, at
   the three corners, the six crossings and seeds 1 to 8 at tt, before the split; its Icp figures stand, since the
   pump has not changed.
+
+Runs of 2026-12-23, for the parts added since:
+
+- Run Q: a hand deck of the extracted line alone at the tt lock (vctrl 0.563 V, code 2, each tap loaded as in the trim
+  bench with its two register input networks and 5 fF), 100 MHz for 41 ns, mean supply current over the last 20 ns
+  (outside CI; the deck was the trim bench's with its search replaced by one transient).
+- Run R: `python3 -m lector.jitter` at tt (vctrl 0.563 V, code 2), slow_cold (0.610 V, code 0) and fast_hot
+  (0.653 V, code 5), the locked controls and codes of run N.
+- Run S: `signoff sim signoff/lector.toml flow --corner tt`, the search logic through the stock OpenROAD flow.
+- Run T: `signoff sim signoff/lector.toml model --corner tt -j 2` (the corner and its eight mismatch samples) and
+  `signoff sim signoff/lector.toml model --corner slow_cold` and `--corner fast_hot` with `--samples 0`, on the
+  extracted line.
+- Run U: `signoff sim signoff/lector.toml logic --corner tt`.
 
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
@@ -106,7 +122,8 @@ the extracted line alone (run O).
 | hits whose cycle count misses |  | 0 | 0 | 0 | 0 | 0 |
 | lock or hold wrong after en falls |  | 0 | 0 | 0 | 0 | 0 |
 | tap 32 high time less tap 1 high time (trim, project row) | ps | -150 to 150 | 15.7 | -49.64 | 47.28 | 100 ps |
-| power with hits at 2 MHz, search logic left out (row at tt, open) | uW | ≤ 600 at tt | 842.9 | 479.1 | 1455 |  |
+| power with hits at 2 MHz, the logic's 39.8 uW (run S) added to run P's tt deck (row at tt, open) | uW | ≤ 600 at tt | 882.7 |  |  | -282.7 uW |
+| power with hits at 2 MHz, search logic left out | uW |  | 842.9 | 479.1 | 1455 |  |
 | idle power, locked | uW |  | 830.1 | 469.2 | 1439 |  |
 | code kept by the search |  |  | 2 | 0 | 5 |  |
 | precharge residual | mV |  | -33.14 | -51.38 | -20.25 |  |
@@ -120,6 +137,32 @@ the extracted line alone (run O).
 | line DNL of the bins at the locked control (trim) | LSB |  | 0.00368 | 0.0152 | 0.002688 |  |
 | CPU of the tdc bench (run O; fast_hot holds the stopped first conversion run) | min | ≤ 30 (review target) | 36.45 | 36.63 | 52.75 | -22.8 min |
 | CPU of the trim bench | min |  | 7.4 | 8.22 | 7.13 |  |
+
+The model, logic and flow figures (runs S, T and U). The model's line is the extracted one; its other blocks are
+schematics.
+
+| Figure | Unit | Limit | tt | slow_cold | fast_hot | Margin |
+|---|---|---|---|---|---|---|
+| DNL before correction, model, each of 8 mismatch samples at tt (row open) | LSB | ≤ 0.5 | 0.334, 0.760, 0.704, 0.159, 0.217, 0.710, 0.196, 0.750 |  |  | -0.260 LSB |
+| DNL before correction, model, at the corner | LSB | ≤ 0.25 (stretch) | 0.0879 | 0.0693 | 0.0620 |  |
+| INL before correction, model | LSB | ≤ 1 | 0.118 | 0.125 | 0.105 | 0.875 LSB |
+| INL before correction, model, mismatch samples at tt | LSB |  | 0.17 to 0.77 |  |  |  |
+| model's mid tap against the transistors' tap 16 | LSB | ≤ 0.1 | 0.0122 | 0.0015 | 0.0084 | 0.088 LSB |
+| locked phase error of the model bench's loop run (tap 32 less the next refd) | ps |  | -318.2 | -283.6 | -305.6 |  |
+| CPU of the model bench | min |  | 4.10 | 4.18 | 3.46 |  |
+| failed checks of the logic bench | | 0 | 0 |  |  | 0 |
+| unknown outputs after en falls | | 0 | 0 |  |  | 0 |
+| routing violations of the search logic | | 0 | 0 |  |  | 0 |
+| setup, hold slack at the slow Liberty corner, 5% derate | ns | ≥ 0 | 0.447, 0.211 |  |  | 0.211 ns |
+| setup, hold slack at the fast Liberty corner, 5% derate | ns | ≥ 0 | 0.886, 0.061 |  |  | 0.061 ns |
+| search logic's locked power at the typical Liberty corner | uW |  | 39.8 |  |  |  |
+| rms jitter at tap 32, estimate from .noise (run R, schematic cell with the drawn wiring) | ps |  | 3.2 | 3.1 | 3.0 |  |
+
+In four of the eight mismatch samples the model's DNL misses 0.5 LSB in the bin across the wrap, because the loop
+locks 200 ps or more away from its nominal phase there (the model bench's loop run gave -523 to -82 ps over the
+samples, against about -312 ps, one cell, at a perfect lock). The pump's idle current flows into the mid-tap divider,
+whose node sat at about 0.79 V with vctrl at 0.57 V in sample 2, and each steering event shares that charge with
+vctrl. The tdc bench has no mismatch run, so the phase error row does not see it. It is an open item.
 
 With every hit 1 ps after its plan, as committed after run O, the conversion decks of tt and slow_cold were run again
 from run N's lock decks (run P, `python3 -m lector.tdc --reuse` with the conversion deck rerun): no stop, no bubble,
@@ -242,6 +285,15 @@ error from 0.697 to 0.693 LSB and the idle power from 567.8 to 569.9 uW.
 | benches/precharge.sp | `python3 -m lector.run benches/precharge.sp --cells chargepump,dline --corner tt` | the pump and the line from the supply ramp: precharge residual, mid tap offset, Icp and its mismatch |
 | benches/hitreg_offset.sp | `python3 -m lector.offset --corner tt --seed 1` | one register's decision point against vref, in mV, ps and LSB |
 | benches/blocks/*.sp | `python3 -m lector.run benches/blocks/hitreg_tt.sp --corner tt` | each block alone, among them the register's sampling instant (aperture_ps) |
+| lector/model.py | `make model` or `signoff sim signoff/lector.toml model --corner tt` | the extracted line's code search and taps at the locked control, a short closed-loop run of detector, pump and line, both banks' register offsets and clock arrivals, then the real-number model (model/lector.sv) in Icarus with 2^16 random hits: dnl_lsb, inl_lsb, mid_tap_error_lsb |
+| lector/logic.py | `make logic` | the self-checking bench of the search inside the model (failures) and the reset test (unknown_outputs), in Icarus |
+| lector/flow.py | `make flow` | the search logic through the kit's stock OpenROAD flow: routing violations, setup and hold slack at the slow and fast Liberty corners, and its locked power from a gate-level run |
+| lector/jitter.py | `python3 -m lector.jitter --vctrl 0.563 --code 2` | an rms jitter estimate at tap 32 from .noise of the cell's two inverters |
+| lector/area.py | `python3 -m lector.area --drawn 18180` | an area estimate of the blocks that are not drawn |
+
+The search logic's locked power, 39.8 uW, is recorded in flow/locked_power.txt by `python3 -m lector.flow --record`,
+and the tdc bench adds it to power_uw, since the logic draws no current in ngspice and benches share no results. The
+flow bench prints how far its own figure lies from the recorded one (a row of the project's own, within 10%).
 
 `make crossings` runs the trim, precharge, lock and block benches at the crossings of the ranges, and `make mismatch`
 runs the trim, precharge and offset benches over eight seeds at tt, both on the extracted line and outside CI.
