@@ -233,6 +233,32 @@ Transient run twice
 Timestep too small
    The pump bench stopped when hold fell. The benches use method=gear (with reltol=1e-4 in the block benches).
 
+Model and planted faults
+------------------------
+
+DNL over the limit in half of the mismatch samples
+   The model bench's eight mismatch samples at tt (run T) gave a DNL of 0.70 to 0.76 LSB in samples 2, 3, 6 and 8,
+   always in the bin across the wrap, against 0.5. Their loop runs locked 200 ps or more away from the nominal phase
+   (-523 to -82 ps against about -312 ps, one cell). The pump's sources never switch off, and their idle current
+   flows into the mid-tap divider, so an up and down mismatch of a few percent moves the divider's node by the
+   mismatch current times its 25 kohm, to 0.79 V against a vctrl of 0.57 V in sample 2. At each steering event the
+   source's drain node, which sat at that level, shares its charge with vctrl, and the loop settles where the pulse width cancels it, about
+   33 fC or 220 ps of a 150 uA pump. No circuit change has been tried yet. Holding the idle branch at vctrl with a
+   buffer, or a pump with no idle current, would remove the cause. The tdc bench has no mismatch run and does not
+   see it.
+
+Cell sizing slip drawn in the layout alone
+   The first planted slip drew one cell's heads at a quarter of their width in the layout only. The line then failed
+   LVS, and signoff extracts only a matching layout, so the model could never run on it and the fault would have
+   been a crash, not a catch. The slip is now a copy of the cell in the schematic and the drawing alike, which
+   matches, and the model's INL at tt reads 1.065 LSB with it (a hand run of the model on the slipped, extracted
+   line), against 0.118 without.
+
+Model bench CPU
+   A run of the model bench takes 3.5 to 4.2 CPU minutes (run T), over the 3 minutes aimed at, of which the core
+   deck (search, two secant runs and the loop) takes 150 to 190 s. A 20 ps step in place of 50 ps moved DNL by
+   0.004 LSB and took 6.1 minutes, so the coarser step was kept.
+
 Review targets not reached
 --------------------------
 

@@ -100,13 +100,16 @@ Runs of 2026-12-23, for the parts added since:
   extracted line.
 - Run U: `signoff sim signoff/lector.toml logic --corner tt`.
 
+- Run V: `time bash .ci/run` in a fresh clone of commit f56b1cd with an empty HOME, on an 8-core machine: exit 0,
+  dline SIGNOFF PASS, lector SIGNOFF OPEN with dnl and power open. Its tdc figures equal those of runs N and P, its
+  trim figures those of run O and its model figures those of run T.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
 Every row of the specification's table at the three corners, with its margin (the distance to the nearest limit over
-the corners). The tdc figures are transistors with the line extracted (run N; run O gave the same figures at tt and
-slow_cold, and its fast_hot run was voided by signoff after the conversion deck's first stop); the trim figures are
-the extracted line alone (run O).
+the corners). The tdc figures are transistors with the line extracted (run N; run V, the last clean-clone CI,
+gave the same figures, except the hits at tt and slow_cold, which are those of run P below); the trim figures are the extracted line alone (runs O and V).
 
 | Figure | Unit | Limit | tt | slow_cold | fast_hot | Margin |
 |---|---|---|---|---|---|---|
@@ -135,8 +138,8 @@ the extracted line alone (run O).
 | hit pin to leading-edge bank | ps |  | 305.7 | 452.5 | 228.1 |  |
 | hit pin to trailing-edge bank | ps |  | 305.1 | 454.5 | 228 |  |
 | line DNL of the bins at the locked control (trim) | LSB |  | 0.00368 | 0.0152 | 0.002688 |  |
-| CPU of the tdc bench (run O; fast_hot holds the stopped first conversion run) | min | ≤ 30 (review target) | 36.45 | 36.63 | 52.75 | -22.8 min |
-| CPU of the trim bench | min |  | 7.4 | 8.22 | 7.13 |  |
+| CPU of the tdc bench (run V) | min | ≤ 30 (review target) | 43.68 | 43.47 | 44.14 | -14.1 min |
+| CPU of the trim bench (run V) | min |  | 9.25 | 9.97 | 9.3 |  |
 
 The model, logic and flow figures (runs S, T and U). The model's line is the extracted one; its other blocks are
 schematics.
@@ -186,8 +189,8 @@ alone it grew by 627 ps at tt and one snapshot in forty bubbled at the wrap (run
 | precharge residual at every corner (R5) | within 5 mV | -33.1 (tt), -51.4 (slow_cold), -20.3 (fast_hot) mV; -18.3 to -56.4 mV at the crossings | runs N and L, extracted |
 | vref from its final value at the flag (R7) | within 5 mV | -12.1 mV at slow_cold | run N, extracted |
 | register input offset sigma (plan) | ≤ 5 mV | 69.1 mV (23.0 ps, 0.074 LSB) | runs M and I, schematic |
-| tdc bench CPU at every corner (R1) | ≤ 30 min | 36.5 (tt), 36.6 (slow_cold), 52.8 (fast_hot, with the stopped first run) min | run O |
-| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 149.5 min | run O |
+| tdc bench CPU at every corner (R1) | ≤ 30 min | 43.7 (tt), 43.5 (slow_cold), 44.1 (fast_hot) min | run V |
+| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 228.6 min | run V |
 
 ### Crossings
 
@@ -234,14 +237,15 @@ which the model will add to each register's position. Run I gave the same offset
 
 ### CPU
 
-Run O took 61.4 minutes of wall time and 149.5 CPU minutes (149.2 user, 0.4 system) for the whole of
-`.ci/run` on an 8-core machine. The tdc bench took 36.5 (tt), 36.6 (slow_cold) and 52.8 (fast_hot) CPU
-minutes, over the review's 30-minute target: the hits wait until 110 ns for the conversion deck's loop to settle,
-and at fast_hot the conversion deck stopped once on 'timestep too small' and ran again with later hits. The trim bench
-took 7.4, 8.2 and 7.1 minutes. The committed bench places every hit 1 ps later, so its fast_hot conversion deck is the
-second one of run N and should take about 33 minutes there in all. On a 2-core machine, which runs two corners at a
-time, that comes to about 90 minutes of wall time for the whole of `.ci/run`, against CI's 120 (an estimate; no
-2-core run was made, and no CI has run since that change).
+Run V took 58.6 minutes of wall time and 228.6 CPU minutes (227.6 user, 1.0 system) for the whole of `.ci/run` on
+an 8-core machine, over the review's 200 minutes. The tdc bench took 43.7 (tt), 43.5 (slow_cold) and 44.1
+(fast_hot) CPU minutes, the model bench 4.8 to 5.7 minutes for each of its eleven runs (56 in all), the trim bench
+9.3 to 10.0, the flow 3.2, and the two model faults about 5 each. The same decks took 36.5 minutes (tdc at tt) and
+3.5 to 4.2 (model) when fewer ran at once (runs O and T), so part of the excess is the contention of many runs on
+one machine. On a 2-core machine, which runs two benches at a time, the whole of `.ci/run` would take roughly
+115 minutes of wall time against CI's 120 (an estimate from the CPU time; no 2-core run was made). The tdc bench's
+hits wait until 110 ns for the conversion deck's loop to settle, and the lock deck runs the whole 831 ns search,
+which are its two largest costs.
 
 ## The tdc bench
 
