@@ -376,3 +376,92 @@ the tap's own switches slowed code 0 at slow_cold to 1.20 periods, against the 1
 now locks there near 0.61 V, where the kick ratio rose from 0.84 to 0.88 (0.94 at the crossing slow_hot, over the
 0.9 limit). These figures are runs K and L of the README. In the tdc bench (run N) no snapshot bubbles at any corner,
 and the worst hit error is 0.55 (tt), 0.79 (slow_cold) and 0.53 (fast_hot) LSB.
+
+Review of a change of the charge pump, proposed and not built
+-------------------------------------------------------------
+
+The model's DNL misses its limit in four of eight mismatch samples, because the pump's idle current flows into the
+mid-tap divider, whose node then sits up to 0.2 V from vctrl and shares charge with it at each steering event. Two
+remedies were read against the specification before anything is built: A, a unity-gain amplifier that holds a new
+idle node, into which both off-branches steer, at vctrl after release, and B, a source and sink that carry current
+only while up or dn is high. The review ran the pump as built and two versions of B in a pump bench with vctrl held
+at each corner's lock, with a 200 ps reset overlap and one-sided leads of 312.5 ps (46.9 fC for an ideal pump). No
+version of A was simulated, and its figures are hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 36 8 28 18
+
+   * - #
+     - Remedy
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - B, switches at the sources
+     - The reset overlap alone puts 21 to 22 fC into vctrl every cycle at every corner (about 140 ps of static phase
+       error at 150 uA), because the source node's step lifts the bias pb by 0.1 to 0.3 V through the source device's
+       gate capacitance and the 5 uA diode needs nanoseconds to restore it.
+     - high
+     - Not to be built as proposed. A stiff pb and nb (several pF each, a low-impedance bias) and dummy switches,
+       after the pump has come down to about 50 uA.
+     - tdc.phase_error_ps; model.dnl_lsb over 8 seeds
+   * - P2
+     - B, switches at the sources
+     - A 312.5 ps lead delivers 7 to 15 fC instead of 46.9 fC, so g at slow_cold falls from about 0.12 to 0.04 and the
+       kick ratio to about 0.96.
+     - high
+     - As P1.
+     - tdc.kick_ratio at every corner and crossing
+   * - P3
+     - B, cascode gates pulled off
+     - No charge at all within 512 ps, since the 30 cascode gates are pulled back by a 5 uA node.
+     - high
+     - Dropped.
+     - none
+   * - P4
+     - B
+     - It saves about 183 uW at tt, which leaves about 700 uW against 600, with the extracted line alone at 579 uW.
+     - medium
+     - The power row stays open until a cell with less capacitance per node lands.
+     - tdc.power_uw
+   * - P5
+     - A
+     - A single-stage 10 uA follower has about 10 kohm of output resistance, so the worst seed's idle mismatch
+       (10.2 uA) leaves the idle node about 100 mV off vctrl, about 95 ps of phase offset. At 3 sigma a class-A stage
+       runs out of current.
+     - high
+     - An amplifier of at least 0.5 mS, or two stages with 40 dB of gain that sink and source 30 uA, holding the idle
+       node within about 20 mV of vctrl at 3 sigma.
+     - model.dnl_lsb over 8 seeds; a block bench of the idle node's offset under a +-16 uA load at every corner
+   * - P6
+     - A
+     - During a one-sided pulse the idle node swings, and the other branch shares that charge into vctrl: the pump
+       as built loses 16 fC (tt) and 23 fC (slow_cold) of a 47 fC lead this way, which also keeps the kick ratio high.
+     - medium
+     - About 2 pF of cap_cmim on the idle node, which cuts the loss to about 3.5 fC and should raise g at slow_cold.
+     - tdc.kick_ratio at every corner and at the crossing slow_hot
+   * - P7
+     - A
+     - A PMOS input pair stops near 0.46 V at slow_cold, below the 0.61 V lock there. An NMOS pair needs vctrl above
+       about 0.47 V.
+     - low
+     - An NMOS pair, with its tracking shown from 0.35 to 0.75 V at slow_cold or its range stated.
+     - a tracking sweep of the amplifier
+   * - P8
+     - A
+     - The amplifier adds 12 to 60 uW and saves nothing, so the power row stays open.
+     - medium
+     - None within A.
+     - tdc.power_uw
+   * - P9
+     - A
+     - A new feedback amplifier must show its stability, with a load from its own capacitor alone up to about 10 pF
+       when both steering gates are half on at a crossover.
+     - low
+     - A loop-gain bench over that load range at every corner.
+     - a new ac bench of the amplifier
+
+The review recommends A with the fixes P5 and P6, since its sources stay on and it needs no new turn-on behaviour,
+and B only once a new cell lets the pump come down to about 50 uA with a stiff bias. Neither is built yet.
