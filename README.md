@@ -104,6 +104,10 @@ Runs of 2026-12-23, for the parts added since:
   dline SIGNOFF PASS, lector SIGNOFF OPEN with dnl and power open. Its tdc figures equal those of runs N and P, its
   trim figures those of run O and its model figures those of run T.
 
+- Run W: the first of the commands below, `make rtl layout && signoff sim signoff/lector.toml tdc --corner tt`, in a
+  fresh clone of commit 11ddfec with an empty HOME, with nothing else running: the same tdc figures as run V at tt,
+  33.7 CPU minutes, and exit status 1, because the power row is missed.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -242,7 +246,7 @@ an 8-core machine, over the review's 200 minutes. The tdc bench took 43.7 (tt), 
 (fast_hot) CPU minutes, the model bench 4.8 to 5.7 minutes for each of its eleven runs (56 in all), the trim bench
 9.3 to 10.0, the flow 3.2, and the two model faults about 5 each. The same decks took 36.5 minutes (tdc at tt) and
 3.5 to 4.2 (model) when fewer ran at once (runs O and T), so part of the excess is the contention of many runs on
-one machine. On a 2-core machine, which runs two benches at a time, the whole of `.ci/run` would take roughly
+one machine; run alone, the tdc bench at tt took 33.7 minutes (run W). On a 2-core machine, which runs two benches at a time, the whole of `.ci/run` would take roughly
 115 minutes of wall time against CI's 120 (an estimate from the CPU time; no 2-core run was made). The tdc bench's
 hits wait until 110 ns for the conversion deck's loop to settle, and the lock deck runs the whole 831 ns search,
 which are its two largest costs.
