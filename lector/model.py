@@ -261,22 +261,9 @@ def register_front(text, name="register_front"):
     """The hitreg subcircuit in text without the latch that holds q, as `name` (ports vdd vss clk in vref). That
     latch takes its inputs after the output inverters and loads neither outin nor outref, so the decision is
     the same, and it is read from outin and outref before the clock falls."""
-    lines = [line.split(";")[0].split("$")[0].strip() for line in text.split("\n")]
-    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt hitreg ")]
-    if len(heads) != 1:
-        raise spice.SpiceError("no single .subckt hitreg in the register's netlist")
-    ports = lines[heads[0]].split()[2:]
-    if ports != ["vdd", "vss", "clk", "in", "vref", "q"]:
-        raise spice.SpiceError(f"hitreg's ports are {' '.join(ports)}, not vdd vss clk in vref q")
     kept, dropped = [], 0
-    for line in lines[heads[0] + 1:]:
-        if line.lower().startswith(".ends"):
-            break
+    for line in spice.register_devices(text):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if len(words) < 6 or not words[5].startswith("sg13_lv_"):
-            raise spice.SpiceError(f"hitreg holds a line that is not a kit MOS device: {line}")
         if words[2] in ("set", "reset", "q", "qn"):
             dropped += 1
             continue

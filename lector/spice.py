@@ -152,11 +152,8 @@ IDLE_LEVELS = {"clk": "vss", "late": "vss", "late_b": "vdd", "sidein": "vdd", "s
 HELD_LEVELS = {"clk": "vdd", "late": "vdd", "late_b": "vss", "sidein": "vss", "sideref": "vss"}
 
 
-def register_idle_network(text, name="register_idle", levels=None):
-    """A subcircuit `name` (ports tap vref vdd vss) holding the devices of the hitreg subcircuit in text that touch its
-    input or its tail, with every other node at its level in levels (those while the register's clock is low by
-    default). It loads a tap as an idle register does, at a small share of the register's devices."""
-    levels = IDLE_LEVELS if levels is None else levels
+def register_devices(text):
+    """The device lines of the hitreg subcircuit in text, comments stripped, after its ports and devices are checked."""
     lines = [line.split(";")[0].split("$")[0].strip() for line in text.split("\n")]
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt hitreg ")]
     if len(heads) != 1:
@@ -164,7 +161,7 @@ def register_idle_network(text, name="register_idle", levels=None):
     ports = lines[heads[0]].split()[2:]
     if ports != ["vdd", "vss", "clk", "in", "vref", "q"]:
         raise SpiceError(f"hitreg's ports are {' '.join(ports)}, not vdd vss clk in vref q")
-    kept = []
+    devices = []
     for line in lines[heads[0] + 1:]:
         if line.lower().startswith(".ends"):
             break
@@ -173,6 +170,18 @@ def register_idle_network(text, name="register_idle", levels=None):
             continue
         if len(words) < 6 or not words[5].startswith("sg13_lv_"):
             raise SpiceError(f"hitreg holds a line that is not a kit MOS device: {line}")
+        devices.append(line)
+    return devices
+
+
+def register_idle_network(text, name="register_idle", levels=None):
+    """A subcircuit `name` (ports tap vref vdd vss) holding the devices of the hitreg subcircuit in text that touch its
+    input or its tail, with every other node at its level in levels (those while the register's clock is low by
+    default). It loads a tap as an idle register does, at a small share of the register's devices."""
+    levels = IDLE_LEVELS if levels is None else levels
+    kept = []
+    for line in register_devices(text):
+        words = line.split()
         nodes = words[1:5]
         if not {"in", "tail"} & set(nodes[:3]):
             continue

@@ -35,40 +35,31 @@ def samples(folders):
     return found
 
 
-def plot(found):
+def plot(found, values, label, title, path):
+    """One panel for each bank, with a curve of values(bin widths) for every sample."""
     codes = np.arange(TAPS)
     figure, axes = plt.subplots(2, 1, figsize=(7, 5.2), sharex=True)
-    for label, banks in found.items():
+    for sample, banks in found.items():
         for axis, (bank, counts) in zip(axes, banks.items()):
-            axis.plot(codes, linearity.widths(counts), marker=".", linewidth=0.8, label=label)
+            axis.plot(codes, values(linearity.widths(counts)), marker=".", linewidth=0.8, label=sample)
             axis.set_title(f"{bank} bank", fontsize=9)
     for axis in axes:
-        axis.set_ylabel("bin width (LSB)")
+        axis.set_ylabel(label)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("code")
     axes[0].legend(fontsize=6, ncol=4)
-    figure.suptitle("Bin widths of the model, 2^16 hits, each mismatch sample at tt", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
-    figure.savefig(DOC / "bin_widths.png", dpi=72)
-
-    figure, axes = plt.subplots(2, 1, figsize=(7, 5.2), sharex=True)
-    for label, banks in found.items():
-        for axis, (bank, counts) in zip(axes, banks.items()):
-            axis.plot(codes, np.cumsum(linearity.widths(counts) - 1), marker=".", linewidth=0.8, label=label)
-            axis.set_title(f"{bank} bank", fontsize=9)
-    for axis in axes:
-        axis.set_ylabel("INL (LSB)")
-        axis.grid(alpha=0.3)
-    axes[-1].set_xlabel("code")
-    axes[0].legend(fontsize=6, ncol=4)
-    figure.suptitle("INL of the model from code 0, no correction, each mismatch sample at tt", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(DOC / "inl.png", dpi=72)
+    figure.savefig(path, dpi=72)
 
 
 def main(argv):
     try:
-        plot(samples(argv))
+        found = samples(argv)
+        plot(found, lambda widths: widths, "bin width (LSB)",
+             "Bin widths of the model, 2^16 hits, each mismatch sample at tt", DOC / "bin_widths.png")
+        plot(found, lambda widths: np.cumsum(widths - 1), "INL (LSB)",
+             "INL of the model from code 0, no correction, each mismatch sample at tt", DOC / "inl.png")
     except MeasureError as error:
         print(f"error: {error}")
         return 1
