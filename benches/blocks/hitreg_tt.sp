@@ -182,11 +182,24 @@ xtap7 vdd 0 drive tap7 bn bp tap
 xfire7 vdd 0 clkkick3 tap7 vref fireq7 hitreg
 xswap7 vdd 0 clkswap tap7 vref swapq7 hitreg
 
+* input load: a 100 mV step on the tap while the clock is high and the decision held, and back while it is low
+vclkloadsrc clkloads 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n 4)
+rclkload clkloads clkload 50
+vrefloadsrc vrefloads 0 {vmid}
+rrefload vrefloads vrefload 50
+vloadsrc loads 0 pwl(0 {vmid-0.05} 3n {vmid-0.05} 3.05n {vmid+0.05} 5n {vmid+0.05} 5.05n {vmid-0.05})
+rload loads loadm 50
+vloadtap loadm loadin 0
+xload vdd 0 clkload loadin vrefload qload hitreg
+xbufload xload qload vdd 0 sg13g2_buf_1
+xwireload qload 0 cparasitic c=10f
+
 * The step limit keeps the run from stopping with a timestep too small at the last clock fall (16 ns).
 .tran 2p 22n 0 20p
 .save v(clk) v(qfine) v(qcoarse) i(vfine) i(vcoarse) i(vreffine) i(vrefcoarse) i(vtapfine)
 .save v(clkaperture) v(qaperture1) v(qaperture2) v(qaperture3) v(qaperture4) v(qaperture5) v(qaperture6) v(qaperture7) v(qaperture8) v(qaperture9) v(qaperture10) v(qaperture11) v(qaperture12) v(qaperture13) v(qaperture14) v(qaperture15) v(qaperture16)
 .save v(xcoarse.outin) v(xcoarse.outref)
+.save i(vloadtap)
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
 
 * decisions at 1 mv, sampled 1.5 ns after each clock edge
@@ -305,6 +318,10 @@ xswap7 vdd 0 clkswap tap7 vref swapq7 hitreg
 .meas tran rise6 when v(tap6)={vmid} rise=2
 .meas tran rise7 when v(tap7)={vmid} rise=2
 
+* charge into the tap over each load step
+.meas tran qload_high integ i(vloadtap) from=2.9n to=3.6n
+.meas tran qload_low integ i(vloadtap) from=4.9n to=5.6n
+
 * figures
 .meas tran aperture_ones1 param='(aperture_d1 > vmid) + (aperture_d2 > vmid) + (aperture_d3 > vmid) + (aperture_d4 > vmid) + (aperture_d5 > vmid) + (aperture_d6 > vmid) + (aperture_d7 > vmid) + (aperture_d8 > vmid) + (aperture_d9 > vmid) + (aperture_d10 > vmid) + (aperture_d11 > vmid) + (aperture_d12 > vmid) + (aperture_d13 > vmid) + (aperture_d14 > vmid) + (aperture_d15 > vmid) + (aperture_d16 > vmid)'
 .meas tran aperture_ones2 param='(aperture_d17 > vmid) + (aperture_d18 > vmid) + (aperture_d19 > vmid) + (aperture_d20 > vmid) + (aperture_d21 > vmid) + (aperture_d22 > vmid) + (aperture_d23 > vmid) + (aperture_d24 > vmid) + (aperture_d25 > vmid) + (aperture_d26 > vmid) + (aperture_d27 > vmid) + (aperture_d28 > vmid) + (aperture_d29 > vmid) + (aperture_d30 > vmid) + (aperture_d31 > vmid) + (aperture_d32 > vmid)'
@@ -346,5 +363,7 @@ xswap7 vdd 0 clkswap tap7 vref swapq7 hitreg
 .meas tran precharge_shift_300_ps param='(rise6-ref_rise)*1e12'
 .meas tran swap_fall_shift_ps param='(fall7-ref_fall)*1e12'
 .meas tran swap_rise_shift_ps param='(rise7-ref_rise)*1e12'
+.meas tran load_high_ff param='abs(qload_high)/0.1*1e15'
+.meas tran load_low_ff param='abs(qload_low)/0.1*1e15'
 .meas tran kick_max_ps param='max(max(max(abs(fall1-ref_fall), abs(fall2-ref_fall)), max(abs(fall3-ref_fall), abs(fall4-ref_fall))), max(max(abs(fall5-ref_fall), abs(fall6-ref_fall)), max(max(abs(rise1-ref_rise), abs(rise2-ref_rise)), max(max(abs(rise3-ref_rise), abs(rise4-ref_rise)), max(abs(rise5-ref_rise), abs(rise6-ref_rise))))))*1e12'
 .end
