@@ -145,11 +145,15 @@ def expand(text, folder=".", depth=0):
 
 
 # nodes of a hit register while its clock is low: precharged high, or held low by the clock
-IDLE_LEVELS = {"clk": "vss", "late": "vss", "late_b": "vdd", "sidein": "vdd", "sideref": "vdd", "outin": "vdd",
-               "outref": "vdd"}
+IDLE_LEVELS = {"clk": "vss", "late": "vss", "late_b": "vdd", "outin": "vdd", "outref": "vdd"}
+
+# The side nodes float while the clock is low and creep up through the latch nmos, so the idle network keeps them
+# as its own nodes, with every device on them, instead of tying them to a rail.
+IDLE_INNER = ("tail", "sidein", "sideref")
 
 # the same nodes once a decision has settled with the clock high: the side nodes grounded by late
 HELD_LEVELS = {"clk": "vdd", "late": "vdd", "late_b": "vss", "sidein": "vss", "sideref": "vss"}
+HELD_INNER = ("tail",)
 
 
 def register_devices(text):
@@ -174,20 +178,22 @@ def register_devices(text):
     return devices
 
 
-def register_idle_network(text, name="register_idle", levels=None):
+def register_idle_network(text, name="register_idle", levels=None, inner=None):
     """A subcircuit `name` (ports tap vref vdd vss) holding the devices of the hitreg subcircuit in text that touch its
-    input or its tail, with every other node at its level in levels (those while the register's clock is low by
-    default). It loads a tap as an idle register does, at a small share of the register's devices."""
+    input or one of its inner nodes, which it keeps as its own nodes, with every other node at its level in levels
+    (those while the register's clock is low by default). It loads a tap as an idle register does, at a small share
+    of the register's devices."""
     levels = IDLE_LEVELS if levels is None else levels
+    inner = IDLE_INNER if inner is None else inner
     kept = []
     for line in register_devices(text):
         words = line.split()
         nodes = words[1:5]
-        if not {"in", "tail"} & set(nodes[:3]):
+        if not ({"in"} | set(inner)) & set(nodes[:3]):
             continue
         mapped = []
         for node in nodes:
-            if node in ("in", "tail", "vref", "vdd", "vss"):
+            if node in ("in", "vref", "vdd", "vss") or node in inner:
                 mapped.append({"in": "tap"}.get(node, node))
             elif node in levels:
                 mapped.append(levels[node])
@@ -202,4 +208,4 @@ def register_idle_network(text, name="register_idle", levels=None):
 def register_networks(text):
     """The idle input networks of both banks: the leading bank waits with its clock low, the trailing bank, clocked
     by the inverted hit, with its clock high and its last decision held."""
-    return register_idle_network(text) + register_idle_network(text, "register_held", HELD_LEVELS)
+    return register_idle_network(text) + register_idle_network(text, "register_held", HELD_LEVELS, HELD_INNER)

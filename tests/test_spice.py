@@ -7,13 +7,15 @@ from lector import spice
 CASES = Path(__file__).parent / "cases"
 
 
-def test_idle_network_keeps_the_input_and_tail_devices_at_their_idle_levels():
+def test_idle_network_keeps_the_tail_and_floating_side_nodes_with_the_devices_on_them():
     text = spice.register_idle_network((CASES / "hitreg_small.sp").read_text())
     lines = text.strip().split("\n")
     assert lines[0] == ".subckt register_idle tap vref vdd vss"
     assert lines[1:-1] == ["xtail tail vss vss vss sg13_lv_nmos w=2u l=0.13u",
-                           "xin vdd tap tail vss sg13_lv_nmos w=0.7u l=0.13u",
-                           "xref vdd vref tail vss sg13_lv_nmos w=0.7u l=0.13u",
+                           "xin sidein tap tail vss sg13_lv_nmos w=0.7u l=0.13u",
+                           "xref sideref vref tail vss sg13_lv_nmos w=0.7u l=0.13u",
+                           "xnin vdd vdd sidein vss sg13_lv_nmos w=1u l=0.18u",
+                           "xbin sidein vss vss vss sg13_lv_nmos w=0.5u l=0.18u",
                            "xdin vss tap vss vss sg13_lv_nmos w=0.3u l=0.13u"]
 
 
