@@ -23,9 +23,9 @@ xcref outref clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matches xcin
 * late clock
 * With vref at vdd/2 the pair carries too little to drive the latch fast, so late grounds both side nodes and the
 * latch regenerates on its own current. The first inverter is skewed low and the second high, so late rises about
-* 40 ps after clk at tt; the register samples its tap about 40 ps after clk (51 ps at slow_cold, aperture_ps).
+* 45 ps after clk at tt; the register samples its tap about 45 ps after clk (57 ps at slow_cold, aperture_ps).
 xlatep1 late_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ; fast reset of late when clk falls; 0.5 um cost 10 fJ a cycle
-xlaten1 late_b clk vss vss sg13_lv_nmos w=2u l=0.13u ; twice xlatep1, so late_b falls early in the rising clk edge; 1 um sampled 16 ps later at slow_cold for little gain
+xlaten1 late_b clk vss vss sg13_lv_nmos w=1.5u l=0.13u ; 1.5 times xlatep1, so late_b falls early in the rising clk edge; 2 um sampled 6 ps sooner at slow_cold but left a register of the bank bench's sample 5 wrong after a long idle, 1 um sampled 10 ps later
 xlatep2 late late_b vdd vdd sg13_lv_pmos w=3u l=0.13u ; six times the nmos, so late rises as soon as late_b starts to fall
 xlaten2 late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; fast fall of late
 xbin sidein late vss vss sg13_lv_nmos w=1u l=0.24u ; area for mismatch as xnin, same strength as the 0.5/0.13 device before (gmid_nmos_tt, vgs 1.2)
