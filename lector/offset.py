@@ -21,6 +21,7 @@ from .measure import MeasureError
 DECK = spice.ROOT / "benches" / "hitreg_offset.sp"
 LSB = 10e-9 / 32
 RESOLUTION = 0.5e-3
+DITHER = 1e-3
 PASSES = (1, 2, 3, 4)
 RESULT = re.compile(r"^decision\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -63,9 +64,12 @@ def decisions(samples, vdd):
 
 
 def flip(samples, vdd, rising=True):
-    """The input at which the decision flips, midway between the two clock edges around the change, and the input
-    step between them. The input must move one way, and the decision must change exactly once, from low to high
-    while the input rises (rising) or from high to low while it falls."""
+    """The input at which the decision flips, its input step and the width of the band in which the decisions mix.
+
+    The input must move one way, and the decision must start low while the input rises (rising) or high while it
+    falls, and change. A register whose last decision nudges the next mixes its decisions near the flip, so the flip
+    is where the count of decisions of the starting value ends (midway between the two clock edges around a single
+    change), and the band, from the first decision of the new value to the last of the old, must be at most DITHER."""
     values = [value for value, _ in samples]
     steps = [after - before for before, after in zip(values, values[1:])]
     if not steps or (any(step <= 0 for step in steps) and any(step >= 0 for step in steps)):
@@ -73,30 +77,34 @@ def flip(samples, vdd, rising=True):
     if (steps[0] > 0) != rising:
         raise MeasureError("the input moves against the direction asked for")
     bits = decisions(samples, vdd)
-    changes = [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
-    if not changes:
+    old = 0 if rising else 1
+    if bits[0] != old:
+        raise MeasureError("the decision starts at the value it should change to")
+    if old not in bits or 1 - old not in bits:
         raise MeasureError(f"the decision stays {bits[0]} from {values[0] * 1e3:.4g} to {values[-1] * 1e3:.4g} mV")
-    if len(changes) > 1:
-        raise MeasureError(f"the decision changes {len(changes)} times")
-    index = changes[0]
-    if bits[index] != (1 if rising else 0):
-        raise MeasureError("the decision changes the wrong way")
-    return (values[index - 1] + values[index]) / 2, abs(values[index] - values[index - 1])
+    first_new = bits.index(1 - old)
+    last_old = len(bits) - 1 - bits[::-1].index(old)
+    band = abs(values[last_old] - values[first_new]) if last_old > first_new else 0.0
+    if band > DITHER:
+        changes = sum(1 for index in range(1, len(bits)) if bits[index] != bits[index - 1])
+        raise MeasureError(f"the decision changes {changes} times over {band * 1e3:.3g} mV")
+    step = (values[-1] - values[0]) / (len(values) - 1)
+    return values[0] + step * (bits.count(old) - 0.5), abs(step), band
 
 
 def offset(found, vdd, resolution=RESOLUTION):
-    """The flip points of the rising and falling fine passes, each found to resolution or better. Each coarser pass
-    must flip too, within the span of the pass after it."""
-    coarse, _ = flip(found[1], vdd, rising=True)
-    medium, _ = flip(found[2], vdd, rising=True)
-    up, up_step = flip(found[3], vdd, rising=True)
-    down, down_step = flip(found[4], vdd, rising=False)
+    """The flip points of the rising and falling fine passes, each found to resolution or better, and the wider of
+    their bands. Each coarser pass must flip too, within the span of the pass after it."""
+    coarse, *_ = flip(found[1], vdd, rising=True)
+    medium, *_ = flip(found[2], vdd, rising=True)
+    up, up_step, up_band = flip(found[3], vdd, rising=True)
+    down, down_step, down_band = flip(found[4], vdd, rising=False)
     if max(up_step, down_step) > resolution:
         raise MeasureError(f"the fine passes step by {max(up_step, down_step) * 1e3:.3g} mV, over {resolution * 1e3:.3g} mV")
     for name, point, after in (("coarse", coarse, found[2]), ("second", medium, found[3])):
         if not min(after[0][0], after[-1][0]) < point < max(after[0][0], after[-1][0]):
             raise MeasureError(f"the {name} pass flips at {point * 1e3:.4g} mV, outside the pass after it")
-    return up, down
+    return up, down, max(up_band, down_band)
 
 
 def figures(up, down, slew):
@@ -131,10 +139,11 @@ def main(argv=None):
     start = os.times()
     try:
         log = spice.run(folder / "offset.sp", folder)
-        up, down = offset(parse(log), vdd)
+        up, down, band = offset(parse(log), vdd)
         print(f"slew_mv_per_ps = {args.slew:.4g}")
         for name, value in figures(up, down, args.slew).items():
             print(f"{name} = {value:.4g}")
+        print(f"dither_mv = {band * 1e3:.4g}")
         status = 0
     except (spice.SpiceError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
