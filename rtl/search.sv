@@ -32,17 +32,16 @@ module search #(
     logic [2:0] kept;
     logic [SYNC_CYCLES-1:0] enable_sync;
     logic       enabled;
-    logic       gate_open;
-    logic       gclk;
+    logic       gclk, grefd;
+    logic       sample_open;
     logic       first_sample, second_sample;
     logic       run_next, hold_next;
 
-    // clock gate, opened by the clear so that a new enable is always seen
-    always_latch begin
-        if (!en) gate_open = 1'b1;
-        else if (!clk) gate_open = (phase != LOCKED);
-    end
-    assign gclk = clk & gate_open;
+    // root clock gates
+    // Both clocks stop at their roots after lock, so no tree buffer behind them toggles. The clear opens the
+    // clock's gate in its next low phase, so a new enable is always seen.
+    search_clock_gate clock_gate (.clk(clk), .enable(!en || phase != LOCKED), .gclk(gclk));
+    search_clock_gate sample_gate (.clk(refd), .enable(sample_open), .gclk(grefd));
 
     // enable synchronizer
     always_ff @(posedge gclk or negedge en) begin
@@ -52,7 +51,7 @@ module search #(
     assign enabled = enable_sync[SYNC_CYCLES-1];
 
     // trial sample: fbk against the next refd edge, then a second flop for metastability
-    always_ff @(posedge refd or negedge en) begin
+    always_ff @(posedge grefd or negedge en) begin
         if (!en) begin
             first_sample <= 1'b0;
             second_sample <= 1'b0;
@@ -132,11 +131,29 @@ module search #(
         if (!en) begin
             run <= 1'b0;
             hold <= 1'b1;
+            sample_open <= 1'b0;
         end else begin
             run <= run_next;
             hold <= hold_next;
+            sample_open <= (phase == TRIAL);
         end
     end
     assign pfd_rst = hold;
 
+endmodule
+
+// The trial gate's enable moves on the falling reference edge, about half a period from refd's rising edge, on
+// which the gate's latch closes.
+module search_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 latch_and (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
+    logic open;
+    always_latch if (!clk) open = enable;
+    assign gclk = clk & open;
+`endif
 endmodule
