@@ -464,4 +464,208 @@ version of A was simulated, and its figures are hand calculations.
      - a new ac bench of the amplifier
 
 The review recommends A with the fixes P5 and P6, since its sources stay on and it needs no new turn-on behaviour,
-and B only once a new cell lets the pump come down to about 50 uA with a stiff bias. Neither is built yet.
+and B only once a new cell lets the pump come down to about 50 uA with a stiff bias. B, with a stiff bias, was later
+cut and reviewed again (Q1 to Q6 below), and is not built.
+
+Findings of the review of the drawn line in mismatch
+----------------------------------------------------
+
+The drawn line, the model, the logic and the flow were read with their runs, and the whole circuit was rerun at tt
+in four mismatch samples on the extracted line. The changed plan was then read by one fresh reviewer against the
+specification. Each row names what was built for it and what its run showed. Figures name the README's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Power at tt was 883 uW against 600: the pump steered 150 uA all the time, the replica drew 98 uA, the logic
+       39.8 uW and the line about 94 fF a cell at the tt lock.
+     - high
+     - The gated logic (R19) is built. The switched pump (R12) and a cell with less capacitance, a smaller
+       replica and a redrawn line were cut and reviewed but not built into the macro (design failure notes).
+     - tdc.power_uw at tt: 849.9 uW (run Y), open in signoff/pending.
+   * - R12
+     - In mismatch sample 2 the phase error at the flag was 196 ps and the kick ratio 0.955, and the model's DNL
+       missed 0.5 LSB in four of eight samples, because the pump's idle current flowed into the mid tap.
+     - high
+     - Cut, not built: a pump switched at its rails with no current between pulses, decoupled bias gates, dummy
+       gates on the detector's other outputs and a start-up copy of its references linked while hold is high. It
+       met the static phase error and the DNL in eight samples but raised the kick ratio at slow_cold to 0.961.
+     - model.dnl_lsb over 8 samples, open in signoff/pending.
+   * - R13
+     - g spread 5.6 times over the corners and slow_hot (0.061 there), against the band's 2.4.
+     - high
+     - Cut with the pump above, not built: its reference taken from vctrl through a degenerated long nmos gave g
+       of 0.266 to 0.564 from measured Kd, Icp and C at the corners and crossings, but the whole circuit's kick
+       ratio did not follow that g.
+     - tdc.kick_ratio at every corner; crossing_slow_hot_kick in signoff/pending.
+   * - R14
+     - The window 0.85 to 1.15 periods was out of reach of a three-bit bank, and code 0 took 1.209 periods at
+       slow_cold.
+     - high
+     - The window is 0.8 to 1.2 periods. The lower-capacitance cell that brings code 0 inside it was not landed.
+     - trim.delay_mid_periods and tdc.delay_mid_periods at every corner (rows 0.75 to 1.25); the review's window
+       stays an open target.
+   * - R15
+     - The mid tap settled only near 560 ns at tt, so the first trial launched with vctrl 13 mV low, and the
+       residual was -33 mV at tt and -51 mV at slow_cold.
+     - medium
+     - With the pump that was cut, no current reached the mid tap and the residual was -4 to -9 mV at the corners
+       and crossings. Not built.
+     - tdc.precharge_residual_mv at every corner, open in signoff/pending.
+   * - R16
+     - vref was 12 mV from its final value at the flag at slow_cold.
+     - medium
+     - A start-up boost of the vref driver while hold is high was cut with the new cell and not landed.
+     - tdc.vref_at_flag_mv at every corner.
+   * - R17
+     - The last clean-clone CI took 228.6 CPU minutes.
+     - medium
+     - Not addressed in this change.
+     - the README's record of ``time bash .ci/run``
+   * - R18
+     - ``make tables`` stopped with a TypeError.
+     - low
+     - Not addressed in this change.
+     - none yet
+   * - R19
+     - The search logic drew 39.8 uW in lock, mostly eight delay buffers of the gated clock tree.
+     - low
+     - Both clocks stop at their roots in the kit's clock-gate cell, the trial gate's enable moving on the falling
+       reference edge.
+     - flow.logic_power_uw (6.9 uW, run X) and the project's row logic_power_record.
+   * - R20
+     - In mismatch samples 2 and 3 one leading register of 64 read 1 whenever its tap was low, because the
+       grounding of the side nodes 40 ps after the clock left too little gain ahead of the latch.
+     - high
+     - Cut, not yet built: side nodes no longer precharged, so the latch nmos conduct from the start of the
+       evaluation, and larger pair, latch and bypass devices. It gave 25.7 mV sigma over eight seeds and no wrong
+       decision in a bench of both banks (taps 150 mV either side of vref) in eight samples at tt, but 32 wrong of
+       384 in one sample at slow_cold, and it was not run at slow_cold or fast_hot in the whole circuit.
+     - The offset bench over eight seeds; target_register_offset in signoff/pending.
+
+Reviews of the register, pump and cell changes, before they were built
+---------------------------------------------------------------------
+
+Each change was written up with its failing case and hand figures and read by one fresh reviewer against the
+specification before it was built. The reviewers worked cases by reading, hand calculation and short scratch runs.
+
+The register (side nodes left unprecharged, larger pair, latch and bypass devices), cut with these fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Left floating, the side nodes keep charging through the latch nmos while the clock is low (0.83 V after
+       2 ns, 1.02 V after 2 us at tt), so the gain depends on the idle time, and every proposal figure came from a
+       2 ns low phase.
+     - medium
+     - Kept, with the long-idle cases run: the bank bench's first two hits follow 2 us of idle. One register of
+       sample 5 misread after the long idle until the late clock was made a few ps later.
+     - the bank_decisions row; the block bench at the three corners
+   * - H2
+     - The idle input network of the lock deck, the model and the trim bench still tied the side nodes to vdd.
+     - medium
+     - The network keeps the side nodes floating with the latch and bypass devices on them.
+     - tests/test_spice.py; tdc.near_tap_hits and max_error_lsb
+   * - H3
+     - The offset figure came from another variant, and the bank bench had run in two samples only.
+     - medium
+     - The built register was measured: 25.7 mV sigma over seeds 1 to 8, and no wrong decision in the bank bench's
+       eight samples at tt.
+     - the offset bench; the bank_decisions row
+   * - H4
+     - The netlist's comments described the old sizes.
+     - low
+     - Rewritten.
+     - reading of the netlist
+
+The pump (switched at its rails, biased from vctrl), cut with these fixes and not built into the macro:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The bias decoupling was charged by the 6 uA reference alone, so nb was still 374 mV from its final value at
+       the release at slow_cold.
+     - high
+     - A copy of both references eight times wider is linked to the bias nodes while hold is high.
+     - benches/precharge.sp prints the bias nodes' distance at 360 ns (at most 2.8 mV at the corners and
+       crossings)
+   * - Q2
+     - The proposal's model of g did not reproduce the built loop, and the band was not shown.
+     - high
+     - Kd, Icp and C are measured by the loop-gain bench at each corner and crossing, with 45 units: g from 0.266
+       (slow_hot) to 0.564 (fast_hot_low).
+     - lector/loopgain.py; tdc.kick_ratio
+   * - Q3
+     - Each switching event moved pb and nb by 13 to 27 mV, and they recovered in about 10 ns.
+     - low
+     - The reference was doubled to 7.4 uA. The kick is still about 15 to 20 mV.
+     - the pump's block bench
+   * - Q4
+     - The bias decoupling adds about 3900 um2 of cap_cmim, against 1500 um2 for the whole pump in the plan.
+     - medium
+     - Not fixed. The area estimate carries it.
+     - lector/area.py
+   * - Q5
+     - The detector's four outputs saw unequal gate loads.
+     - low
+     - Dummy gates on up and dnb equal to the switches on upb and dn.
+     - the loop-gain bench's static offset
+   * - Q6
+     - The vctrl-derived current stops following vctrl above about 0.7 V at slow_cold.
+     - low
+     - Stated in the netlist.
+     - the pump's block bench
+
+The cell (a second stage ratioed to the first in place of the trim on mid), dropped after the review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Current per um changes with device width, so a ratio set by widths does not hold over the corners: a first
+       stage scaled by 1/1.5 gave a growth of +394 ps at slow_cold against the 150 ps row.
+     - high
+     - The ratioed stage was dropped, and the trim on mid kept.
+     - trim.duty_growth_ps
+   * - C2
+     - Without the trim, an error on mid counts 1.5 times, and the row allows about 0.8 fF.
+     - medium
+     - As C1.
+     - trim.duty_growth_ps
+   * - C3
+     - With mid's bank unit kept, every code step would grow to about 1.32, against 1.225.
+     - medium
+     - As C1.
+     - trim.delay_mid_periods
+   * - C4
+     - The proposal's own 38 fF a cell at code 0 is over the 36 fF budget.
+     - low
+     - Open. The cell that was cut instead, not built, carries about 48 fF a cell.
+     - the trim bench's switched capacitance

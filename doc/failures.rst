@@ -38,6 +38,24 @@ Loop gain too low
    gave a kick ratio of 0.67 in the lock deck at tt, at a cost of about 130 uW. A cell with narrower starve devices,
    higher delay gain and less gate capacitance is the better fix.
 
+Switched pump raised the kick ratio at slow_cold
+   A pump switched at its rails, with no current between pulses, decoupled bias gates, dummy detector loads and a
+   reference taken from vctrl through a degenerated long nmos (45 units), was cut and reviewed. It met the static
+   phase error in all eight mismatch samples of the model bench (-5.5 to 13.2 ps), the DNL in all eight (0.142 to
+   0.192 LSB), a precharge residual of -4 to -9 mV at the corners and crossings, and g of 0.266 to 0.564 from the
+   measured Kd, Icp and C of its loop-gain bench, and it cut the idle power at tt from 830 to 668 uW. In the whole
+   circuit the kick ratio did not follow that g: 0.806 at tt and, in the lock deck with the extracted line, 0.961 at
+   slow_cold against the row's 0.9 (run Z). The second cycle after the kick corrects about 19 ps at tt where the
+   measured vctrl step and Kd predict 49 ps, so the loop responds later than the bench's first-order g. The cause
+   is not isolated (the vp pole, the waves in flight, or the bias kick of 15 to 20 mV after a long pulse), and the
+   pump is not built into the macro. Its bias decoupling also took about 3900 um2 of cap_cmim.
+
+Bias start-up of the switched pump
+   Charged from its 6 uA reference alone, the switched pump's bias decoupling was still 374 mV from its final
+   value at the release at slow_cold. A copy of both references eight times wider, linked while hold is high,
+   fixed it. Gated by vctrl, that copy's sense device then stepped vctrl by -67 mV when hold fell; gated by the mid
+   tap and switched off by hold, the step was 0.3 mV.
+
 Delay line
 ----------
 
@@ -103,6 +121,17 @@ Power of the drawn line
    draws no current between its pulses and about a third less capacitance on every line node, which means a new
    cell and a new drawing.
 
+Lower-capacitance cell short of its budget
+   A cell with a 2/1 um core, 0.15 um bank switch units, smaller bank plates, a 3.8 um replica and a vref boost
+   while hold is high was cut and drawn (DRC and LVS clean). It switches 48.5 fF a cell at code 0 at slow_cold,
+   against 53.9 before and the 36 fF budget: the drawn wiring (8.3 fF on the tap and 8.1 fF on mid), the tap's run
+   to the banks (5.2 fF), its two register inputs (2.6 fF) and the trim (4.6 fF) leave about 20 fF for every device
+   of both nodes. Cores smaller than 2/1 um share the edge with the starve devices, and code 0 then took 1.32 to
+   1.55 periods at slow_cold. The smaller core also lowered the delay gain by about a fifth, so with the present
+   pump the kick ratio rose to 0.776 at tt, and with the switched pump to 1.088 at slow_cold (lock deck, run AA). It saved
+   about 60 uW at tt and is not built into the macro. A second stage ratioed to the first in place of the trim was
+   dropped after its review (C1 to C4 in the design review).
+
 Search logic
 ------------
 
@@ -112,7 +141,10 @@ Locked power of 40 uW
    Most of it is the two clock trees, which the reference and refd keep toggling: fourteen buf_1, eight of them
    delay buffers that balance the clock gate's branch, at about 1.6 uW each, and the gate's latch (4.6 uW). A
    second latch gate on refd that stopped the two trial sample flops after lock left the total at 39.8 uW, since the
-   new latch and its tree cost what the flops saved, and it was not kept.
+   new latch and its tree cost what the flops saved, and it was not kept. Both clocks now stop at their roots in
+   the kit's clock-gate cell (sg13g2_lgcp_1), the trial gate's enable moving on the falling reference edge, so
+   nothing behind either gate toggles in lock. The flow then gives 6.9 uW (run X of the README), most of it the
+   two gates' own clock pins, the clock's input buffer and the first trial flop, whose data input still follows fbk.
 
 Hit registers and hit driver
 ----------------------------

@@ -108,6 +108,19 @@ Runs of 2026-12-23, for the parts added since:
   fresh clone of commit 11ddfec with an empty HOME, with nothing else running: the same tdc figures as run V at tt,
   33.7 CPU minutes, and exit status 1, because the power row is missed.
 
+Runs of 2026-12-23 for the gated logic and the cuts of a new register, pump and cell:
+
+- Run X: `python3 -m lector.flow --record` at commit c847b6a, both of the search's clocks stopped at their roots in
+  the kit's clock-gate cell.
+- Run Y: `signoff sim signoff/lector.toml tdc --corner tt` at commit c847b6a, on the extracted line: every figure as
+  run V at tt except power_uw, 849.9 uW with the logic's 6.9 uW, and the worst hit error, 0.542 LSB as in run P;
+  33.2 CPU minutes.
+- Run Z: the lock deck alone (`python3 -m lector.tdc --lock-only`, extracted line staged) at slow_cold and fast_hot
+  with a switched pump and the new register merged in a scratch tree (not built into the macro): kick ratio 0.961
+  and 0.766.
+- Run AA: the same lock deck with the switched pump, the new register and the lower-capacitance cell: kick ratio
+  1.088 (slow_cold) and 0.814 (fast_hot).
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -129,7 +142,7 @@ gave the same figures, except the hits at tt and slow_cold, which are those of r
 | hits whose cycle count misses |  | 0 | 0 | 0 | 0 | 0 |
 | lock or hold wrong after en falls |  | 0 | 0 | 0 | 0 | 0 |
 | tap 32 high time less tap 1 high time (trim, project row) | ps | -150 to 150 | 15.7 | -49.64 | 47.28 | 100 ps |
-| power with hits at 2 MHz, the logic's 39.8 uW (run S) added to run P's tt deck (row at tt, open) | uW | ≤ 600 at tt | 882.7 |  |  | -282.7 uW |
+| power with hits at 2 MHz, the logic's 6.9 uW (run X) included (run Y; row at tt, open) | uW | ≤ 600 at tt | 849.9 |  |  | -249.9 uW |
 | power with hits at 2 MHz, search logic left out | uW |  | 842.9 | 479.1 | 1455 |  |
 | idle power, locked | uW |  | 830.1 | 469.2 | 1439 |  |
 | code kept by the search |  |  | 2 | 0 | 5 |  |
@@ -160,9 +173,9 @@ schematics.
 | failed checks of the logic bench | | 0 | 0 |  |  | 0 |
 | unknown outputs after en falls | | 0 | 0 |  |  | 0 |
 | routing violations of the search logic | | 0 | 0 |  |  | 0 |
-| setup, hold slack at the slow Liberty corner, 5% derate | ns | ≥ 0 | 0.447, 0.211 |  |  | 0.211 ns |
-| setup, hold slack at the fast Liberty corner, 5% derate | ns | ≥ 0 | 0.886, 0.061 |  |  | 0.061 ns |
-| search logic's locked power at the typical Liberty corner | uW |  | 39.8 |  |  |  |
+| setup, hold slack at the slow Liberty corner, 5% derate (run X) | ns | ≥ 0 | 0.538, 0.238 |  |  | 0.238 ns |
+| setup, hold slack at the fast Liberty corner, 5% derate (run X) | ns | ≥ 0 | 0.885, 0.071 |  |  | 0.071 ns |
+| search logic's locked power at the typical Liberty corner (run X; 39.8 in run S before the root clock gates) | uW |  | 6.9 |  |  |  |
 | rms jitter at tap 32, estimate from .noise (run R, schematic cell with the drawn wiring) | ps |  | 3.2 | 3.1 | 3.0 |  |
 
 In four of the eight mismatch samples the model's DNL misses 0.5 LSB in the bin across the wrap, because the loop
@@ -239,6 +252,16 @@ far over the plan's 5 mV: most of it comes from the latch and bypass devices, be
 that keeps the sampling instant near the clock leaves little gain ahead of the latch. In time it is 23 ps sigma,
 which the model will add to each register's position. Run I gave the same offsets for the same seeds.
 
+### Cuts not built
+
+A switched pump, a register with unprecharged side nodes and a lower-capacitance cell with a vref start-up boost
+were each cut and read by a fresh reviewer (doc/design_review.rst). The switched pump met the static phase error
+and the DNL in all eight mismatch samples of the model bench (0.142 to 0.192 LSB) and cut the idle power at tt to
+668 uW, but with it the kick ratio at slow_cold rose to 0.961 (run Z) and with the new cell too to 1.088 (run AA),
+over the row's 0.9, so neither is built into the macro. The cell switched 48.5 fF a cell at code 0 at slow_cold
+against the 36 fF budget. The design failure notes give the figures and causes, and signoff/pending lists the open
+targets.
+
 ### CPU
 
 Run V took 58.6 minutes of wall time and 228.6 CPU minutes (227.6 user, 1.0 system) for the whole of `.ci/run` on
@@ -299,7 +322,7 @@ error from 0.697 to 0.693 LSB and the idle power from 567.8 to 569.9 uW.
 | lector/jitter.py | `python3 -m lector.jitter --vctrl 0.563 --code 2` | an rms jitter estimate at tap 32 from .noise of the cell's two inverters |
 | lector/area.py | `python3 -m lector.area --drawn 18180` | an area estimate of the blocks that are not drawn |
 
-The search logic's locked power, 39.8 uW, is recorded in flow/locked_power.txt by `python3 -m lector.flow --record`,
+The search logic's locked power, 6.9 uW (run X), is recorded in flow/locked_power.txt by `python3 -m lector.flow --record`,
 and the tdc bench adds it to power_uw, since the logic draws no current in ngspice and benches share no results. The
 flow bench prints how far its own figure lies from the recorded one (a row of the project's own, within 10%).
 
