@@ -174,6 +174,13 @@ Slow vp pole at slow_cold
    through vp, so the second cycle after a reference kick moved as much as the first (kick ratio 1.00 against 0.9).
    The replica was doubled, which gave 0.70 in the lock deck at slow_cold.
 
+Unprecharged register failing at slow_cold
+   A register whose side nodes are not precharged, with larger pair, latch and bypass devices, gave 25.7 mV sigma
+   of input offset over eight seeds at tt and no wrong decision in a bench of both banks at tt, and every tdc row at
+   tt held. At slow_cold the same bank bench gave 32 wrong decisions of 384 in one sample, and the whole circuit
+   (run AB) decoded a hit 15.7 LSB off with one coarse error, so the register is not built. Its side nodes float and
+   creep towards vdd while the clock is low, and the fault at slow_cold was not traced further.
+
 Drawn line
 ----------
 
