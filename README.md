@@ -120,7 +120,6 @@ Runs of 2026-12-23 for the gated logic and the cuts of a new register, pump and 
   and 0.766.
 - Run AA: the same lock deck with the switched pump, the new register and the lower-capacitance cell: kick ratio
   1.088 (slow_cold) and 0.814 (fast_hot).
-
 - Run AB: `signoff sim signoff/lector.toml tdc` at slow_cold and fast_hot with the new register merged in a scratch
   tree (not built into the macro): at slow_cold the worst hit error was 15.7 LSB with one coarse error; at fast_hot
   every row but power held (worst hit error 0.519 LSB).
@@ -264,8 +263,7 @@ and the DNL in all eight mismatch samples of the model bench (0.142 to 0.192 LSB
 668 uW, but with it the kick ratio at slow_cold rose to 0.961 (run Z) and with the new cell too to 1.088 (run AA),
 over the row's 0.9, so neither is built into the macro. The cell switched 48.5 fF a cell at code 0 at slow_cold
 against the 36 fF budget. The register met its offset target at tt but misdecoded at slow_cold (run AB). The
-design failure notes give the figures and causes, and signoff/pending lists the open
-targets.
+design failure notes give the figures and causes, and signoff/pending lists the open targets.
 
 ### CPU
 
