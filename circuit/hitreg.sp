@@ -20,10 +20,16 @@ xpref outref outin vdd vdd sg13_lv_pmos w=1u l=0.13u ; matches xpin
 xcin outin clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; resets the output in well under the 2 ns low phase (reset_ps of the block bench), with less load on clk (gmid_pmos_tt, l 0.13, vgs 1.19: 170 uA/um)
 xcref outref clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matches xcin
 
+* side node equalizer
+* A tap that is high while clk is low joins sidein to the tail, which the last evaluation left near ground, and
+* sidein stays pulled down after the tap falls. Without xeq a register then leaned towards 1 with its tap at 0 V,
+* since at slow_cold vref is close to the nmos threshold and the pair gives little current against that lead.
+xeq sidein clk sideref vdd sg13_lv_pmos w=0.6u l=0.13u ; 0.3 um still misread a tap that fell 150 ps before clk at slow_cold
+
 * late clock
 * With vref at vdd/2 the pair carries too little to drive the latch fast, so late grounds both side nodes and the
 * latch regenerates on its own current. The first inverter is skewed low and the second high, so late rises about
-* 45 ps after clk at tt; the register samples its tap about 45 ps after clk (57 ps at slow_cold, aperture_ps).
+* 45 ps after clk at tt; the register samples its tap about 45 ps after clk (66 ps at slow_cold, aperture_ps).
 xlatep1 late_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ; fast reset of late when clk falls; 0.5 um cost 10 fJ a cycle
 xlaten1 late_b clk vss vss sg13_lv_nmos w=1.5u l=0.13u ; 1.5 times xlatep1, so late_b falls early in the rising clk edge; 2 um sampled 6 ps sooner at slow_cold but left a register of the bank bench's sample 5 wrong after a long idle, 1 um sampled 10 ps later
 xlatep2 late late_b vdd vdd sg13_lv_pmos w=3u l=0.13u ; six times the nmos, so late rises as soon as late_b starts to fall
