@@ -669,3 +669,66 @@ The cell (a second stage ratioed to the first in place of the trim on mid), drop
      - low
      - Open. The cell that was cut instead, not built, carries about 48 fF a cell.
      - the trim bench's switched capacitance
+
+Review of the uncascoded switched pump, not built
+-------------------------------------------------
+
+To bring the switched pump's kick ratio under 0.9, its output cascodes were removed and its units raised from 45
+to 68, with the detector's output drivers doubled. The proposal was read by one fresh reviewer against the
+specification before it was built, by reading the lock decks' waves again and without new runs. Two findings
+blocked it, and the pump was not built. The design failure notes give the figures (runs AE to AG).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - S1
+     - The waves after the kick overshoot by 25 to 56% of the first correction at 68 units, with a damping near
+       0.15 at fast_hot_low, and at fast_wcs the phase error alternates by about 30 ps from wave to wave before the
+       kick; 90 units give a limit cycle at tt. The two-wave kick ratio reads the lag at the slow corners and hides
+       the ringing at the fast ones.
+     - blocking
+     - The cause was found: near lock the pump's charge grows 1.7 times faster with the phase than over 150 ps. A
+       longer reset made it proportional and stopped the ringing, but left g too low at the slow corners. Not
+       built.
+     - run AD (charge against phase at 20, 60 and 150 ps); run AG
+   * - S2
+     - The kick ratio at the slow crossings was not shown, and the unit count alone cannot reach 0.75 at slow_hot
+       without ringing at fast_hot_low.
+     - blocking
+     - slow_hot was run: 0.912 cascoded, 0.826 uncascoded, 1.012 with the longer reset. slow_bcs and
+       slow_cold_high were not run. Not built.
+     - runs AE to AG
+   * - S3
+     - The late up charge alone does not explain the lag: removing the cascodes moved slow_cold only from 0.787 to
+       0.747.
+     - must check
+     - A held-control deck showed that the pump's bias is not the slow lag (0.3 fC a period after a 4 mV step),
+       and the pump's nonlinearity explains the overshoot.
+     - run AD
+   * - S4
+     - Static phase error under mismatch and the DNL were not rerun, and the doubled drivers may widen the reset
+       overlap.
+     - must check
+     - Not run, since the pump was not built.
+     - open
+   * - S5
+     - The larger switches and drivers add about 15 uW at tt.
+     - must check
+     - Not measured on its own.
+     - open
+   * - S6
+     - The bias start-up and the precharge carry 1.5 times the gate area on the same decoupling.
+     - must check
+     - The lock decks gave residuals of -3.4 to -8.5 mV at the points run; the precharge bench was not rerun.
+     - runs AE and AF
+   * - S7
+     - Leakage of the off rail switches into vctrl at fast_hot.
+     - note
+     - Not run.
+     - open

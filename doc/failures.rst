@@ -46,9 +46,30 @@ Switched pump raised the kick ratio at slow_cold
    measured Kd, Icp and C of its loop-gain bench, and it cut the idle power at tt from 830 to 668 uW. In the whole
    circuit the kick ratio did not follow that g: 0.806 at tt and, in the lock deck with the extracted line, 0.961 at
    slow_cold against the row's 0.9 (run Z). The second cycle after the kick corrects about 19 ps at tt where the
-   measured vctrl step and Kd predict 49 ps, so the loop responds later than the bench's first-order g. The cause
-   is not isolated (the vp pole, the waves in flight, or the bias kick of 15 to 20 mV after a long pulse), and the
-   pump is not built into the macro. Its bias decoupling also took about 3900 um2 of cap_cmim.
+   measured vctrl step and Kd predict 49 ps, so the loop responds later than the bench's first-order g. Its bias
+   decoupling also took about 3900 um2 of cap_cmim.
+
+   Two causes were then found (runs AC and AD). The line passes only part of a control step to the wave that leaves
+   with it, because vp follows vctrl through the replica's pole: a -4 mV step ending as refd leaves moved the first
+   wave by 0.86 of its settled change at slow_cold and 0.79 at tt, and the next wave by all of it. And the
+   rail-switched pump's charge is not proportional to the phase: with the detector's reset of about 200 ps the
+   sources are still turning on when the pulses end, so near lock the charge per period grows with the phase 1.4
+   times faster (45 units) and 1.7 times faster (68 units) than over 150 ps. The pump's bias is not the slow lag: a
+   4 mV step of a held control moved its net charge at zero phase by 0.3 fC a period. With a share a of each
+   correction in the first wave, a loop of gain g gives a kick ratio of about 1/a - a g, so the row needs g near
+   0.5 at the slow corners, while the higher gain near lock sets how the loop rings.
+
+   Three attempts followed (runs AE to AG), none built. At 68 units the kick ratio was 0.787 at slow_cold, 0.437 at
+   tt and 0.912 at slow_hot, but the waves after the kick overshot by a quarter to a half of the first correction,
+   and at fast_wcs the phase error alternated by about 30 ps from wave to wave before the kick; 90 units set up a
+   limit cycle at tt. Without the output cascodes, whose source node held back most of a short up pulse's charge by
+   1 to 4 ns, 68 units gave 0.747 at slow_cold, 0.363 at tt and 0.826 at slow_hot, with the same ringing. With the
+   detector's reset delay inverter at l = 1 um, the uncascoded pump's charge became proportional to the phase
+   (0.263 fC/ps over 20 ps and 0.254 over 150 ps at tt) and the waves no longer rang at the three points run, but then g was too low at the slow corners: 0.920 at slow_cold and
+   1.012 at slow_hot, with 0.744 at fast_hot_low. A linear pump needs about 1.6 times more gain at slow_hot, and
+   with the spread of 1.8 between fast_hot_low and slow_hot that puts fast_hot_low near the ringing again. The fix
+   left is a faster vp, so that a rises, together with a pump current that follows the line's delay gain more
+   closely over the corners.
 
 Bias start-up of the switched pump
    Charged from its 6 uA reference alone, the switched pump's bias decoupling was still 374 mV from its final

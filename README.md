@@ -123,6 +123,17 @@ Runs of 2026-12-23 for the gated logic and the cuts of a new register, pump and 
 - Run AB: `signoff sim signoff/lector.toml tdc` at slow_cold and fast_hot with the new register merged in a scratch
   tree (not built into the macro): at slow_cold the worst hit error was 15.7 LSB with one coarse error; at fast_hot
   every row but power held (worst hit error 0.519 LSB).
+- Run AC: a hand deck of the extracted line alone with the registers' idle loads, at a fixed code, its control
+  stepped by -4 mV over 0.3 ns as refd leaves: the first wave moved 0.86 (slow_cold) and 0.79 (tt) of its settled
+  change.
+- Run AD: hand decks of detector and pump into a held control at three phase offsets (0 and plus or minus 20, 60 or
+  150 ps), with the pump's charge against time after the reference edge, in scratch trees of the switched pump at 45
+  and 68 units, with and without output cascodes and with the longer reset; and one with the control stepped by 4 mV.
+- Run AE: the lock deck alone (as run Z) with the switched pump at 68 units, cascoded, at tt, slow_cold, fast_hot,
+  slow_hot, fast_hot_low and fast_wcs, and at 90 units at tt, slow_cold and fast_hot.
+- Run AF: the same with 68 uncascoded units at tt, slow_cold and slow_hot.
+- Run AG: the same with 68 uncascoded units and the detector's reset delay inverter at l = 1 um, at slow_cold,
+  slow_hot and fast_hot_low.
 
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
@@ -261,9 +272,12 @@ A switched pump, a register with unprecharged side nodes and a lower-capacitance
 were each cut and read by a fresh reviewer (doc/design_review.rst). The switched pump met the static phase error
 and the DNL in all eight mismatch samples of the model bench (0.142 to 0.192 LSB) and cut the idle power at tt to
 668 uW, but with it the kick ratio at slow_cold rose to 0.961 (run Z) and with the new cell too to 1.088 (run AA),
-over the row's 0.9, so neither is built into the macro. The cell switched 48.5 fF a cell at code 0 at slow_cold
-against the 36 fF budget. The register met its offset target at tt but misdecoded at slow_cold (run AB). The
-design failure notes give the figures and causes, and signoff/pending lists the open targets.
+over the row's 0.9, so neither is built into the macro. Two causes were then found, the line's lag behind a
+control step (run AC) and a pump charge that grows faster with the phase near lock than far from it (run AD).
+Larger pumps met the row at the corners but rang after the kick or held a limit cycle (runs AE and AF), and a
+proportional pump left the slow corners over the row (run AG). The cell switched 48.5 fF a cell at code 0 at
+slow_cold against the 36 fF budget. The register met its offset target at tt but misdecoded at slow_cold (run AB).
+The design failure notes give the figures and causes, and signoff/pending lists the open targets.
 
 ### CPU
 
