@@ -69,7 +69,8 @@ Switched pump raised the kick ratio at slow_cold
    1.012 at slow_hot, with 0.744 at fast_hot_low. A linear pump needs about 1.6 times more gain at slow_hot, and
    with the spread of 1.8 between fast_hot_low and slow_hot that puts fast_hot_low near the ringing again. The fix
    left is a faster vp, so that a rises, together with a pump current that follows the line's delay gain more
-   closely over the corners.
+   closely over the corners. Doubling the replica's devices raised a at tt only from 0.79 to 0.85 (run AH), for
+   about 118 uW more, so the replica's current is not the way to it.
 
 Bias start-up of the switched pump
    Charged from its 6 uA reference alone, the switched pump's bias decoupling was still 374 mV from its final

@@ -134,6 +134,7 @@ Runs of 2026-12-23 for the gated logic and the cuts of a new register, pump and 
 - Run AF: the same with 68 uncascoded units at tt, slow_cold and slow_hot.
 - Run AG: the same with 68 uncascoded units and the detector's reset delay inverter at l = 1 um, at slow_cold,
   slow_hot and fast_hot_low.
+- Run AH: the deck of run AC at tt with the replica's eight devices of the extracted line twice as wide.
 
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
