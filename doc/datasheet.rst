@@ -169,10 +169,10 @@ Results
    * - power with hits at 2 MHz, search logic included
      - uW
      - ≤ 600 at tt, not met
-     - 882.7
+     - 849.9
      -
      -
-     - P, extracted, with the logic's 39.8 uW from run S
+     - Y, extracted, with the logic's 6.9 uW from run X
    * - DNL before correction, worst of 8 mismatch samples, not met
      - LSB
      - ≤ 0.5
@@ -225,21 +225,21 @@ Results
    * - setup and hold slack, slow Liberty corner, 5% derate
      - ns
      - ≥ 0
-     - 0.447, 0.211
+     - 0.538, 0.238
      -
      -
-     - S, stock OpenROAD flow
+     - X, stock OpenROAD flow
    * - setup and hold slack, fast Liberty corner, 5% derate
      - ns
      - ≥ 0
-     - 0.886, 0.061
+     - 0.885, 0.071
      -
      -
-     - S, stock OpenROAD flow
+     - X, stock OpenROAD flow
 
-Two rows are not met. The power is 882.7 uW at tt against 600: the line with its replica bias and register loads
+Two rows are not met. The power is 849.9 uW at tt against 600 (run Y): the line with its replica bias and register loads
 draws 579 uW at the tt lock by itself (run Q), the charge pump steers 150 uA from the supply all the time, and the
-search logic adds 39.8 uW. In four of the eight mismatch samples the DNL is 0.70 to 0.76 LSB, all of it in the bin
+search logic adds 6.9 uW with both its clocks stopped at their roots in lock (run X). In four of the eight mismatch samples the DNL is 0.70 to 0.76 LSB, all of it in the bin
 across the wrap (code 0), because the loop locks 200 ps or more away from its nominal phase there. The pump's idle
 current flows into the mid-tap divider, whose node then sits up to 0.2 V from vctrl when the up and down sources are
 mismatched, and every steering event shares that charge with vctrl. Both rows are open items, and the design failure

@@ -696,14 +696,15 @@ blocked it, and the pump was not built. The design failure notes give the figure
      - The cause was found: near lock the pump's charge grows 1.7 times faster with the phase than over 150 ps. A
        longer reset made it proportional and stopped the ringing, but left g too low at the slow corners. Not
        built.
-     - run AD (charge against phase at 20, 60 and 150 ps); run AG
+     - run AD (charge against phase at 20, 60 and 150 ps); runs AG and AI
    * - S2
      - The kick ratio at the slow crossings was not shown, and the unit count alone cannot reach 0.75 at slow_hot
        without ringing at fast_hot_low.
      - blocking
-     - slow_hot was run: 0.912 cascoded, 0.826 uncascoded, 1.012 with the longer reset. slow_bcs and
-       slow_cold_high were not run. Not built.
-     - runs AE to AG
+     - slow_hot was run: 0.912 cascoded, 0.826 uncascoded, 1.012 with the longer reset. The uncascoded pump was
+       then run at every corner and crossing with a stop 13 waves past the kick: kick ratio 0.218 to 0.826, but a
+       two-wave cycle of 64 ps (fast_cold_high) and 46 ps (fast_wcs) peak to peak before the kick. Not built.
+     - runs AE to AG and AI
    * - S3
      - The late up charge alone does not explain the lag: removing the cascodes moved slow_cold only from 0.787 to
        0.747.
@@ -732,3 +733,60 @@ blocked it, and the pump was not built. The design failure notes give the figure
      - note
      - Not run.
      - open
+
+Review of the register's side-node equalizer, not built
+-------------------------------------------------------
+
+A pmos gated by the clock that joins the unprecharged register's two side nodes during reset was read by one fresh
+reviewer against the specification after it had been cut, from its runs (run AK) and without new ones. The
+diagnosis was found sound, and one finding blocked it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - E1
+     - The bank bench at slow_cold, where this register gave 32 wrong decisions in sample 1, was not rerun with
+       the equalizer.
+     - blocking
+     - Not run. Not built.
+     - open
+   * - E2
+     - The input offset rose to 40.3 mV sigma over eight seeds (32.2 mV with the equalizer listed last, the same
+       circuit with other draws), over the 30 mV target, and the model's DNL was not rerun with it.
+     - must check
+     - Recorded in signoff/pending.
+     - the offset bench
+   * - E3
+     - At fast_hot the equalizer conducts into the first part of the evaluation, which fits the sampling instant's
+       4.5 ps shift there.
+     - must check
+     - Not run at fast_hot beyond the block bench.
+     - open
+   * - E4
+     - The failure needs a tap that keeps running while its bank idles, which only the tdc bench's first hit
+       gives. The tap-history hand deck should be a bench with its own row.
+     - must check
+     - Not built.
+     - open
+   * - E5, E6
+     - No whole-circuit run in mismatch samples, a kickback of 9.0 ps at slow_cold against 10 ps, and no block
+       run at the crossings.
+     - must check
+     - Not run.
+     - open
+   * - E7
+     - Input load, reset time, the 1 mV decision time and power are unchanged or within their limits.
+     - note
+     - None needed.
+     - run AK
+   * - E8
+     - The notes and the pending entry described the register before the equalizer.
+     - must check
+     - The design failure notes and this table record it.
+     - reading of the documents

@@ -67,7 +67,11 @@ Switched pump raised the kick ratio at slow_cold
    detector's reset delay inverter at l = 1 um, the uncascoded pump's charge became proportional to the phase
    (0.263 fC/ps over 20 ps and 0.254 over 150 ps at tt) and the waves no longer rang at the three points run, but then g was too low at the slow corners: 0.920 at slow_cold and
    1.012 at slow_hot, with 0.744 at fast_hot_low. A linear pump needs about 1.6 times more gain at slow_hot, and
-   with the spread of 1.8 between fast_hot_low and slow_hot that puts fast_hot_low near the ringing again. The fix
+   with the spread of 1.8 between fast_hot_low and slow_hot that puts fast_hot_low near the ringing again. The
+   uncascoded 68 units were then run at the remaining corner and crossings (runs AI and AJ). The kick ratio held at
+   all nine points (0.218 to 0.826) and the tdc bench met every row but power at the three corners (703.9 uW at tt),
+   but at fast_cold_high and fast_wcs the loop sat in a two-wave cycle before the kick, its phase error alternating
+   over 64 and 46 ps peak to peak, so that pump was not built either. The fix
    left is a faster vp, so that a rises, together with a pump current that follows the line's delay gain more
    closely over the corners. Doubling the replica's devices raised a at tt only from 0.79 to 0.85 (run AH), for
    about 118 uW more, so the replica's current is not the way to it.
@@ -202,6 +206,18 @@ Unprecharged register failing at slow_cold
    tt held. At slow_cold the same bank bench gave 32 wrong decisions of 384 in one sample, and the whole circuit
    (run AB) decoded a hit 15.7 LSB off with one coarse error, so the register is not built. Its side nodes float and
    creep towards vdd while the clock is low, and the fault at slow_cold was not traced further.
+
+Unprecharged side nodes remembered the tap's history
+   While the clock was low, a high tap joined the register's floating side node through its input device to the
+   tail, which the last evaluation had left near ground. The side node stayed low after the tap fell, so at slow_cold,
+   where vref sits near the nmos threshold, registers whose tap was at 0 V read 1: in run AB the registers of taps 9
+   to 23 read 1 in the first hit, 15.7 LSB off with a wrong cycle count. A pmos gated by the clock that joins the two
+   side nodes during reset fixed the tdc bench at the three corners (worst hit error 0.792, 0.555 and 0.539 LSB, run
+   AK) and a hand deck of taps crossing vref 0.15 to 4.85 ns before the clock. It costs about 10 ps of sampling
+   instant at slow_cold and raises the input offset from 25.7 to 40.3 mV sigma over eight seeds, likely because the
+   side nodes no longer settle a threshold below the latch outputs, which cancelled most of the latch's mismatch
+   (not checked by a run). Its review found that
+   the bank bench at slow_cold, which had given 32 wrong decisions, was not rerun with it, so it is not built.
 
 Drawn line
 ----------

@@ -135,6 +135,15 @@ Runs of 2026-12-23 for the gated logic and the cuts of a new register, pump and 
 - Run AG: the same with 68 uncascoded units and the detector's reset delay inverter at l = 1 um, at slow_cold,
   slow_hot and fast_hot_low.
 - Run AH: the deck of run AC at tt with the replica's eight devices of the extracted line twice as wide.
+- Run AI: the lock deck alone with the uncascoded 68-unit pump and its stop moved to 1100 ns, at fast_hot,
+  fast_hot_low, fast_wcs, fast_cold_high, slow_bcs and slow_cold_high.
+- Run AJ: `signoff sim signoff/lector.toml tdc` at the three corners with the uncascoded 68-unit pump in a scratch
+  branch (not built into the macro): every row but power met, power 703.9 uW at tt, worst hit error 0.773 LSB at
+  slow_cold, 40 to 41 CPU minutes a corner.
+- Run AK: the register with the side-node equalizer in a scratch branch (not built into the macro): `signoff sim
+  signoff/lector.toml tdc` at tt and fast_hot and in a scratch copy with the same devices at slow_cold, the bank bench
+  at tt (nominal and 8 samples, 0 wrong), the offset bench over seeds 1 to 8 at tt (40.3 mV sigma), the block bench at
+  the three corners.
 
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
@@ -275,9 +284,12 @@ and the DNL in all eight mismatch samples of the model bench (0.142 to 0.192 LSB
 668 uW, but with it the kick ratio at slow_cold rose to 0.961 (run Z) and with the new cell too to 1.088 (run AA),
 over the row's 0.9, so neither is built into the macro. Two causes were then found, the line's lag behind a
 control step (run AC) and a pump charge that grows faster with the phase near lock than far from it (run AD).
-Larger pumps met the row at the corners but rang after the kick or held a limit cycle (runs AE and AF), and a
-proportional pump left the slow corners over the row (run AG). The cell switched 48.5 fF a cell at code 0 at
-slow_cold against the 36 fF budget. The register met its offset target at tt but misdecoded at slow_cold (run AB).
+Larger pumps met the row at every corner and crossing but rang after the kick and held a two-wave cycle at
+fast_cold_high and fast_wcs (runs AE, AF and AI), though with them the tdc bench met every row but power and the
+power at tt fell to 703.9 uW (run AJ). A proportional pump left the slow corners over the row (run AG). The cell switched 48.5 fF a cell at code 0 at
+slow_cold against the 36 fF budget. The register met its offset target at tt but misdecoded at slow_cold (run AB), where a high tap left a side
+node low; a side-node equalizer fixed the tdc bench at the three corners but raised the offset to 40.3 mV sigma and
+is not built until the bank bench at slow_cold is rerun with it (run AK).
 The design failure notes give the figures and causes, and signoff/pending lists the open targets.
 
 ### CPU
