@@ -278,19 +278,19 @@ which the model will add to each register's position. Run I gave the same offset
 
 ### Cuts not built
 
-A switched pump, a register with unprecharged side nodes and a lower-capacitance cell with a vref start-up boost
-were each cut and read by a fresh reviewer (doc/design_review.rst). The switched pump met the static phase error
-and the DNL in all eight mismatch samples of the model bench (0.142 to 0.192 LSB) and cut the idle power at tt to
-668 uW, but with it the kick ratio at slow_cold rose to 0.961 (run Z) and with the new cell too to 1.088 (run AA),
-over the row's 0.9, so neither is built into the macro. Two causes were then found, the line's lag behind a
-control step (run AC) and a pump charge that grows faster with the phase near lock than far from it (run AD).
-Larger pumps met the row at every corner and crossing but rang after the kick and held a two-wave cycle at
-fast_cold_high and fast_wcs (runs AE, AF and AI), though with them the tdc bench met every row but power and the
-power at tt fell to 703.9 uW (run AJ). A proportional pump left the slow corners over the row (run AG). The cell switched 48.5 fF a cell at code 0 at
-slow_cold against the 36 fF budget. The register met its offset target at tt but misdecoded at slow_cold (run AB), where a high tap left a side
-node low; a side-node equalizer fixed the tdc bench at the three corners but raised the offset to 40.3 mV sigma and
-is not built until the bank bench at slow_cold is rerun with it (run AK).
-The design failure notes give the figures and causes, and signoff/pending lists the open targets.
+A switched pump, a register with unprecharged side nodes and a lower-capacitance cell with a vref start-up boost were
+each cut and read by a fresh reviewer (doc/design_review.rst). The switched pump met the static phase error and the
+DNL in all eight mismatch samples of the model bench (0.142 to 0.192 LSB) and cut the idle power at tt to 668 uW, but
+with it the kick ratio at slow_cold rose to 0.961 (run Z) and with the new cell too to 1.088 (run AA), over the row's
+0.9, so neither is built into the macro. Two causes were then found, the line's lag behind a control step (run AC)
+and a pump charge that grows faster with the phase near lock than far from it (run AD). Larger pumps rang after the
+kick (runs AE and AF), and an uncascoded pump of 68 units met the row at every corner and crossing but held a
+two-wave cycle at fast_cold_high and fast_wcs (run AI), though with it the tdc bench met every row but power and the
+power at tt fell to 703.9 uW (run AJ). A proportional pump left the slow corners over the row (run AG). The cell
+switched 48.5 fF a cell at code 0 at slow_cold against the 36 fF budget. The register met its offset target at tt but
+misdecoded at slow_cold (run AB), where a high tap left a side node low; a side-node equalizer fixed the tdc bench at
+the three corners but raised the offset to 40.3 mV sigma and is not built until the bank bench at slow_cold is rerun
+with it (run AK). The design failure notes give the figures and causes, and signoff/pending lists the open targets.
 
 ### CPU
 
