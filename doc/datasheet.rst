@@ -106,6 +106,12 @@ and 24 of settling after a 3-cycle synchronizer), so it is nearly the same at ev
 Results
 -------
 
+The hit register now joins its side nodes through a pmos while its clock is low (run AL). The tdc figures below were
+taken with the register it replaced. With the new register the tdc bench gave a worst hit error of 0.555 (tt), 0.792
+(slow_cold) and 0.539 (fast_hot) LSB and no bubble (run AK), and in the bank bench it read every register right in
+eight mismatch samples at tt and at fast_hot but misread 28 to 57 of 384 decisions in each sample at slow_cold (run
+AL), an open item.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 9 12 11 11 11 12

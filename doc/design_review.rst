@@ -734,12 +734,13 @@ blocked it, and the pump was not built. The design failure notes give the figure
      - Not run.
      - open
 
-Review of the register's side-node equalizer, not built
--------------------------------------------------------
+Review of the register's side-node equalizer
+--------------------------------------------
 
 A pmos gated by the clock that joins the unprecharged register's two side nodes during reset was read by one fresh
 reviewer against the specification after it had been cut, from its runs (run AK) and without new ones. The
-diagnosis was found sound, and one finding blocked it.
+diagnosis was found sound, and one finding blocked it. The bank bench was then run at slow_cold (run AL), and the register was built
+because it misreads fewer registers than the one it replaced at every corner run, with its miss at slow_cold open.
 
 .. list-table::
    :header-rows: 1
@@ -754,8 +755,10 @@ diagnosis was found sound, and one finding blocked it.
      - The bank bench at slow_cold, where this register gave 32 wrong decisions in sample 1, was not rerun with
        the equalizer.
      - blocking
-     - Not run. Not built.
-     - open
+     - Run over eight seeds at tt, slow_cold and fast_hot (run AL): 0, 28 to 57 and 0 wrong decisions, against 8 to
+       22 and 60 to 113 at tt and slow_cold with the register it replaced. Built, with slow_cold open in
+       signoff/pending.
+     - the bank bench (row bank_decisions at tt, eight samples); slow_cold by hand
    * - E2
      - The input offset rose to 40.3 mV sigma over eight seeds (32.2 mV with the equalizer listed last, the same
        circuit with other draws), over the 30 mV target, and the model's DNL was not rerun with it.
@@ -766,8 +769,9 @@ diagnosis was found sound, and one finding blocked it.
      - At fast_hot the equalizer conducts into the first part of the evaluation, which fits the sampling instant's
        4.5 ps shift there.
      - must check
-     - Not run at fast_hot beyond the block bench.
-     - open
+     - The block bench at the three corners (run AL): sampling instant 49.3, 66.2 and 31.4 ps after the clock, within
+       the 94 ps target, and the tap edge moved by at most 6.9, 9.0 and 5.6 ps by a firing register.
+     - the register's block bench
    * - E4
      - The failure needs a tap that keeps running while its bank idles, which only the tdc bench's first hit
        gives. The tap-history hand deck should be a bench with its own row.

@@ -216,8 +216,18 @@ Unprecharged side nodes remembered the tap's history
    AK) and a hand deck of taps crossing vref 0.15 to 4.85 ns before the clock. It costs about 10 ps of sampling
    instant at slow_cold and raises the input offset from 25.7 to 40.3 mV sigma over eight seeds, likely because the
    side nodes no longer settle a threshold below the latch outputs, which cancelled most of the latch's mismatch
-   (not checked by a run). Its review found that
-   the bank bench at slow_cold, which had given 32 wrong decisions, was not rerun with it, so it is not built.
+   (not checked by a run). Its review found that the bank bench at slow_cold, which had given 32 wrong decisions,
+   was not rerun with it. Rerun over eight seeds (run AL), it gave no wrong decision at tt and fast_hot and 28 to 57
+   at slow_cold, against 8 to 22 at tt and 60 to 113 at slow_cold for the precharged register that the macro had, so
+   the equalizer was built. Its miss at slow_cold is open (next note).
+
+Register misreads under mismatch at slow_cold
+   With the equalizer, between 9 and 19 of the 64 registers of a bank bench sample at slow_cold read the same value
+   whatever their tap (run AL), and the offset bench there gave 88.3 and 82.8 mV in two seeds and more than 250 mV in
+   three of eight. The same bench without mismatch reads every register right. At slow_cold vref (0.54 V) lies
+   close to the nmos threshold, so the input pair carries little current in the 66 ps before late grounds the side
+   nodes, and the mismatch of the latch and bypass devices then outweighs what the pair has built. Open, and listed
+   in signoff/pending.
 
 Drawn line
 ----------

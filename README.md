@@ -145,6 +145,16 @@ Runs of 2026-12-23 for the gated logic and the cuts of a new register, pump and 
   at tt (nominal and 8 samples, 0 wrong), the offset bench over seeds 1 to 8 at tt (40.3 mV sigma), the block bench at
   the three corners.
 
+Runs of 2026-12-23 for the register built into the macro:
+
+- Run AL: the bank bench (`python3 -m lector.banks --seed N`) for seeds 1 to 8 at tt, slow_cold and fast_hot, once
+  with the precharged register of commit 67cd415 and once with the equalizer register (commit 8ea129f), the runs that
+  stopped on 'timestep too small' during the supply ramp rerun with the bench's supply held from the start (commit
+  0b0b9e8); seed 6 at tt with the precharged register stopped at a hit and gave no figure. With the equalizer
+  register also the offset bench over seeds 1 to 8 at slow_cold, the register's block bench at the three corners, and
+  `signoff sim signoff/lector.toml banks --corner tt` (the corner and its eight samples, 10.9 CPU minutes) at commit
+  9d9b234.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -226,10 +236,11 @@ alone it grew by 627 ps at tt and one snapshot in forty bubbled at the wrap (run
 | idle power at tt (R2) | ≤ 480 uW | 830 uW | run O, extracted |
 | kick ratio at every corner (R2) | ≤ 0.72 | 0.880 at slow_cold (0.939 at the crossing slow_hot, over the 0.9 limit) | runs O and L, extracted |
 | worst hit error at every corner (R3) | ≤ 0.8 LSB | 0.546 (tt), 0.795 (slow_cold), 0.531 (fast_hot) LSB, met | runs N and O, extracted |
-| register's sampling instant after its clock (R3) | ≤ 94 ps | 45.5 (tt), 67.0 (slow_cold), 23.4 (fast_hot) ps | run I, schematic |
+| register's sampling instant after its clock (R3) | ≤ 94 ps | 49.3 (tt), 66.2 (slow_cold), 31.4 (fast_hot) ps | run AL, schematic |
 | precharge residual at every corner (R5) | within 5 mV | -33.1 (tt), -51.4 (slow_cold), -20.3 (fast_hot) mV; -18.3 to -56.4 mV at the crossings | runs N and L, extracted |
 | vref from its final value at the flag (R7) | within 5 mV | -12.1 mV at slow_cold | run N, extracted |
-| register input offset sigma (plan) | ≤ 5 mV | 69.1 mV (23.0 ps, 0.074 LSB) | runs M and I, schematic |
+| register input offset sigma (plan; review ≤ 30 mV) | ≤ 5 mV | 40.3 mV at tt; over 250 mV in three of eight seeds at slow_cold | runs AK and AL, schematic |
+| bank bench wrong decisions in each of 8 samples (review, R20) | 0 | 0 at tt and fast_hot, 28 to 57 at slow_cold | run AL, schematic |
 | tdc bench CPU at every corner (R1) | ≤ 30 min | 43.7 (tt), 43.5 (slow_cold), 44.1 (fast_hot) min | run V |
 | whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 228.6 min | run V |
 
@@ -274,7 +285,9 @@ locked control, without the registers.
 The line's DNL stays within the 0.25 LSB that the review asked of it in every sample. The register's offset is
 far over the plan's 5 mV: most of it comes from the latch and bypass devices, because the short integration window
 that keeps the sampling instant near the clock leaves little gain ahead of the latch. In time it is 23 ps sigma,
-which the model will add to each register's position. Run I gave the same offsets for the same seeds.
+which the model will add to each register's position. Run I gave the same offsets for the same seeds. These rows
+are of the precharged register that the macro had until run AL; the equalizer register gave 40.3 mV sigma at tt
+(run AK).
 
 ### Cuts not built
 
@@ -288,9 +301,11 @@ kick (runs AE and AF), and an uncascoded pump of 68 units met the row at every c
 two-wave cycle at fast_cold_high and fast_wcs (run AI), though with it the tdc bench met every row but power and the
 power at tt fell to 703.9 uW (run AJ). A proportional pump left the slow corners over the row (run AG). The cell
 switched 48.5 fF a cell at code 0 at slow_cold against the 36 fF budget. The register met its offset target at tt but
-misdecoded at slow_cold (run AB), where a high tap left a side node low; a side-node equalizer fixed the tdc bench at
-the three corners but raised the offset to 40.3 mV sigma and is not built until the bank bench at slow_cold is rerun
-with it (run AK). The design failure notes give the figures and causes, and signoff/pending lists the open targets.
+misdecoded at slow_cold (run AB), where a high tap left a side node low. A side-node equalizer fixed the tdc bench at
+the three corners but raised the offset to 40.3 mV sigma (run AK); in the bank bench it read every register right at
+tt and fast_hot and misread 28 to 57 decisions a sample at slow_cold, where the register it replaced misread 60 to
+113 (run AL), so it is built, with slow_cold open. The design failure notes give the figures and causes, and
+signoff/pending lists the open targets.
 
 ### CPU
 
@@ -345,6 +360,7 @@ error from 0.697 to 0.693 LSB and the idle power from 567.8 to 569.9 uW.
 | lector/trim.py | `signoff sim signoff/dline.toml trim --corner tt` | the line alone: the three-bit search at the mid tap, delay_mid_periods, the locked control and the 32 bins |
 | benches/precharge.sp | `python3 -m lector.run benches/precharge.sp --cells chargepump,dline --corner tt` | the pump and the line from the supply ramp: precharge residual, mid tap offset, Icp and its mismatch |
 | benches/hitreg_offset.sp | `python3 -m lector.offset --corner tt --seed 1` | one register's decision point against vref, in mV, ps and LSB |
+| lector/banks.py | `signoff sim signoff/lector.toml banks --corner tt` | both banks through hitdrv's spines with every tap held 150 mV above or below vref, six hits: wrong_decisions (row bank_decisions, eight samples at tt) |
 | benches/blocks/*.sp | `python3 -m lector.run benches/blocks/hitreg_tt.sp --corner tt` | each block alone, among them the register's sampling instant (aperture_ps) |
 | lector/model.py | `make model` or `signoff sim signoff/lector.toml model --corner tt` | the extracted line's code search and taps at the locked control, a short closed-loop run of detector, pump and line, both banks' register offsets and clock arrivals, then the real-number model (model/lector.sv) in Icarus with 2^16 random hits: dnl_lsb, inl_lsb, mid_tap_error_lsb |
 | lector/logic.py | `make logic` | the self-checking bench of the search inside the model (failures) and the reset test (unknown_outputs), in Icarus |
