@@ -28,7 +28,9 @@ SECANT_STEPS = 5
 STOP = FIRST + (WAVE + 1) * PERIOD
 TRIAL_STOP = FIRST + PERIOD + 3e-9
 TAPS = [f"tap{k}" for k in range(1, measure.TAPS + 1)]
-RESULT = re.compile(r"^(flushed|trial|mid|lock|tap|high)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+RESULT = re.compile(r"^(flushed|trial|mid|lock|tap|high|charge)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+STATIC_FROM = 0.2e-9
+STATIC_TO = 0.9e-9
 
 
 def bank_lines(name, indent):
@@ -37,6 +39,15 @@ def bank_lines(name, indent):
             f"{indent}let level1 = supply * (floor({name} / 2) - 2 * floor({name} / 4))",
             f"{indent}let level2 = supply * floor({name} / 4)",
             f"{indent}alter vbank0 dc = $&level0", f"{indent}alter vbank1 dc = $&level1", f"{indent}alter vbank2 dc = $&level2"]
+
+
+def charge_lines(code):
+    """Control lines that echo the supply charge over the period from the last run's start and the supply current
+    before its first reference edge, while the line still rests."""
+    return ["let result = start + period",
+            "meas tran cycle integ i(vsupply) from=$&start to=$&result",
+            f"meas tran rest avg i(vsupply) from={STATIC_FROM} to={STATIC_TO}",
+            f"echo charge $&{code} $&cycle $&rest"]
 
 
 def deck(vdd):
@@ -58,6 +69,7 @@ def deck(vdd):
         "* A supply ramp left the far taps high for about one line delay, so every run starts from the operating point",
         "* with the line flushed. Without the nodeset that point took gmin and source stepping.",
         f"vsupply vdd 0 {vdd}",
+        f"vloads vdd_loads 0 {vdd}",
         ".nodeset " + " ".join(f"v({name})=0" for name in TAPS + ["refd", "fbk"]),
         f"vref_pin ref_src 0 pulse(0 {vdd} {FIRST} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         "rref_pin ref_src refo 50",
@@ -85,12 +97,13 @@ def deck(vdd):
                   f"xwire_{tap} {tap} 0 cparasitic c=5f"]
     lines += [
         "",
-        "* refd and fbk drive the detector and the search's input buffer",
-        "xdetector_refd refd_pfd refd vdd 0 sg13g2_inv_1",
-        "xbuffer_refd refd_logic refd vdd 0 sg13g2_buf_1",
+        "* refd and fbk drive the detector and the search's input buffer, on a supply of their own so that vsupply",
+        "* carries the line's charge alone",
+        "xdetector_refd refd_pfd refd vdd_loads 0 sg13g2_inv_1",
+        "xbuffer_refd refd_logic refd vdd_loads 0 sg13g2_buf_1",
         "xwire_refd refd 0 cparasitic c=5f",
-        "xdetector_fbk fbk_pfd fbk vdd 0 sg13g2_inv_1",
-        "xbuffer_fbk fbk_logic fbk vdd 0 sg13g2_buf_1",
+        "xdetector_fbk fbk_pfd fbk vdd_loads 0 sg13g2_inv_1",
+        "xbuffer_fbk fbk_logic fbk vdd_loads 0 sg13g2_buf_1",
         "xwire_fbk fbk 0 cparasitic c=5f",
         "xwire_vctrl vctrl 0 cparasitic c=20f",
         "",
@@ -162,6 +175,7 @@ def deck(vdd):
         "",
         "* taps of the last run",
         f"meas tran start when v(refd)={half} rise={WAVE} td={td}",
+        *charge_lines("code"),
     ]
     for index, tap in enumerate(TAPS, 1):
         lines += [f"meas tran at{index} when v({tap})={half} rise={WAVE} td={td}", f"let result = at{index} - start",
@@ -170,13 +184,21 @@ def deck(vdd):
     for index in (1, measure.TAPS):
         lines += [f"meas tran drop{index} when v(tap{index})={half} fall={WAVE} td={td}",
                   f"let result = drop{index} - at{index}", f"echo high {index} $&result 0"]
-    lines += [".endc", ".end", ""]
+    lines += [
+        "",
+        "* code 0 at the same control, for its switched charge",
+        "let code = 0",
+        *bank_lines("code", ""),
+        f"tran 5p {STOP} 0 20p",
+        f"meas tran start when v(refd)={half} rise={WAVE} td={td}",
+        *charge_lines("code"),
+        ".endc", ".end", ""]
     return "\n".join(lines) + "\n"
 
 
 def parse(log):
     """Trials, the delay at the mid tap, the secant steps and the taps of the last step, from the deck's echo lines."""
-    found = {"flushed": [], "trial": [], "mid": [], "lock": [], "tap": [], "high": []}
+    found = {"flushed": [], "trial": [], "mid": [], "lock": [], "tap": [], "high": [], "charge": []}
     for line in log.split("\n"):
         match = RESULT.match(line.strip())
         if match:
@@ -185,7 +207,8 @@ def parse(log):
                 found[kind].append((float(first), float(second), float(third)))
             except ValueError as error:
                 raise MeasureError(f"unreadable result line: {line.strip()}") from error
-    expected = {"flushed": 3, "trial": 3, "mid": 1, "lock": SECANT_STEPS + 1, "tap": measure.TAPS, "high": 2}
+    expected = {"flushed": 3, "trial": 3, "mid": 1, "lock": SECANT_STEPS + 1, "tap": measure.TAPS, "high": 2,
+                "charge": 2}
     if any(len(found[kind]) != count for kind, count in expected.items()):
         counts = ", ".join(f"{len(found[kind])} {kind}" for kind in expected)
         raise MeasureError(f"the trim deck gave {counts} lines, not {', '.join(f'{count} {kind}' for kind, count in expected.items())}")
@@ -211,6 +234,20 @@ def kept_code(trials, flushed, vdd):
         if level > vdd / 2:
             code += bit
     return code
+
+
+def switched_capacitance(cycle, rest, vdd, period=PERIOD, cells=measure.TAPS):
+    """The capacitance a cell that the running line switches, from the supply source's current integrated over one
+    period (cycle, in C) and its mean current while the line rests (rest, in A), both as ngspice gives them for a
+    source that delivers current (negative). Whatever the supply gives beyond its resting current charges the
+    line's nodes once a period."""
+    delivered, resting = -cycle, -rest * period
+    if not delivered > 0 or resting < 0:
+        raise MeasureError(f"the supply delivered {delivered:g} C over a period and {resting:g} C at rest")
+    switched = delivered - resting
+    if switched <= 0:
+        raise MeasureError("the running line drew no more charge than the resting one")
+    return switched / (vdd * cells)
 
 
 def duty_growth(highs, period=PERIOD):
@@ -269,6 +306,12 @@ def main(argv=None):
             print(f"bin{index}_ps = {width * 1e12:.4g}")
         print(f"line_dnl_lsb = {dnl(widths):.4g}")
         print(f"duty_growth_ps = {duty_growth(found['high']) * 1e12:.4g}")
+        charges = {int(round(code_run)): (cycle, rest) for code_run, cycle, rest in found["charge"]}
+        if sorted(charges) != sorted({0, code}):
+            raise MeasureError(f"the charge runs were at codes {sorted(charges)}, not 0 and {code}")
+        print(f"switched_cap_code0_ff = {switched_capacitance(*charges[0], vdd) * 1e15:.4g}")
+        print(f"switched_cap_kept_ff = {switched_capacitance(*charges[code], vdd) * 1e15:.4g}")
+        print(f"line_rest_current_ua = {-charges[code][1] * 1e6:.4g}")
         status = 0
     except (spice.SpiceError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

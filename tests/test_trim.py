@@ -17,6 +17,7 @@ def log(trials, flushed=0.0, mid=0.97e-8, taps=None):
     taps = taps if taps is not None else [k * LSB for k in range(32)]
     lines += [f"tap {k} {delay} 0" for k, delay in enumerate(taps, 1)]
     lines += ["high 1 5e-09 0", "high 32 5.2e-09 0"]
+    lines += ["charge 3 -2.02e-12 -1e-05", "charge 0 -1.8e-12 -1e-05"]
     return "\n".join(lines) + "\n"
 
 
@@ -51,7 +52,9 @@ def test_bins_include_the_wrap_and_sum_to_a_period():
 
 @pytest.mark.parametrize("text", ["", log([(4, 1.2), (6, 0.0)]), log([(4, 1.2), (6, 0.0), (5, 1.2)], mid=-1e-9),
                                   log([(4, 1.2), (6, 0.0), (5, 1.2)], taps=[0.0] * 31),
-                                  log([(4, 1.2), (6, 0.0), (5, 1.2)]).replace("tap 7 ", "tap 7 x")])
+                                  log([(4, 1.2), (6, 0.0), (5, 1.2)]).replace("tap 7 ", "tap 7 x"),
+                                  log([(4, 1.2), (6, 0.0), (5, 1.2)]).replace("charge 0 -1.8e-12 -1e-05\n", ""),
+                                  log([(4, 1.2), (6, 0.0), (5, 1.2)]).replace("charge 0 -1.8e-12", "charge 0 nan-")])
 def test_parse_refuses_missing_or_garbled_results(text):
     with pytest.raises(MeasureError):
         found = trim.parse(text)
@@ -91,3 +94,20 @@ def test_duty_growth_refuses_a_missing_tap_or_an_impossible_high_time():
 def test_parse_reads_the_high_times():
     found = trim.parse(log([(4, 1.2), (6, 0.0), (5, 1.2)]))
     assert trim.duty_growth(found["high"]) == pytest.approx(0.2e-9)
+
+
+def test_switched_capacitance_is_the_charge_beyond_rest_over_the_supply_and_cells():
+    # 32 cells of 50 fF at 1.2 V, and 10 uA at rest over the 10 ns period
+    assert trim.switched_capacitance(-(32 * 50e-15 * 1.2 + 10e-6 * PERIOD), -10e-6, 1.2) == pytest.approx(50e-15)
+    assert trim.switched_capacitance(-(32 * 30e-15 * 1.08), 0.0, 1.08) == pytest.approx(30e-15)
+
+
+@pytest.mark.parametrize("cycle, rest", [(2.02e-12, -10e-6), (-2.02e-12, 10e-6), (-0.5e-12, -100e-6)])
+def test_switched_capacitance_refuses_a_wrong_sign_or_a_line_drawing_less_than_at_rest(cycle, rest):
+    with pytest.raises(MeasureError):
+        trim.switched_capacitance(cycle, rest, 1.2)
+
+
+def test_parse_reads_both_charge_runs():
+    found = trim.parse(log([(4, 1.2), (6, 0.0), (5, 1.2)]))
+    assert [(int(code), cycle) for code, cycle, _ in found["charge"]] == [(3, -2.02e-12), (0, -1.8e-12)]
