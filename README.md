@@ -155,6 +155,10 @@ Runs of 2026-12-23 for the register built into the macro:
   `signoff sim signoff/lector.toml banks --corner tt` (the corner and its eight samples, 10.9 CPU minutes) at commit
   9d9b234.
 
+- Run AM: `signoff sim signoff/dline.toml trim --corner slow_cold` at commit 8a0c8ce, on the extracted line: code 0,
+  delay at the mid tap 1.19 periods, duty growth -48.7 ps, 56.9 fF a cell switched at code 0 (36 fF budget), 70.7 uA
+  at rest, 11.8 CPU minutes.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -357,7 +361,7 @@ error from 0.697 to 0.693 LSB and the idle power from 567.8 to 569.9 uW.
 
 | Bench | Run | What it gives |
 |---|---|---|
-| lector/trim.py | `signoff sim signoff/dline.toml trim --corner tt` | the line alone: the three-bit search at the mid tap, delay_mid_periods, the locked control and the 32 bins |
+| lector/trim.py | `signoff sim signoff/dline.toml trim --corner tt` | the line alone: the three-bit search at the mid tap, delay_mid_periods, the locked control and the 32 bins, and the capacitance a cell that the line switches at code 0 and at the kept code (its supply charge over a whole period beyond its resting current, over vdd and 32 cells) |
 | benches/precharge.sp | `python3 -m lector.run benches/precharge.sp --cells chargepump,dline --corner tt` | the pump and the line from the supply ramp: precharge residual, mid tap offset, Icp and its mismatch |
 | benches/hitreg_offset.sp | `python3 -m lector.offset --corner tt --seed 1` | one register's decision point against vref, in mV, ps and LSB |
 | lector/banks.py | `signoff sim signoff/lector.toml banks --corner tt` | both banks through hitdrv's spines with every tap held 150 mV above or below vref, six hits: wrong_decisions (row bank_decisions, eight samples at tt) |
