@@ -50,14 +50,13 @@ def charge_lines(code):
             f"echo charge $&{code} $&cycle $&rest"]
 
 
-def deck(vdd):
+def circuit(vdd, title, registers=True, wires=True):
+    """The deck's title and circuit: the line with its pins, control and bank sources, and the loads on its taps
+    (each tap's two register input networks and its wire, unless left out) and on refd, fbk and vctrl."""
     half = vdd / 2
-    td = FIRST / 2
-    measure_delay = (f"meas tran delay trig v(refd) val={half} td={td} rise={WAVE} "
-                     f"targ v(fbk) val={half} td={td} rise={WAVE}")
     taps = " ".join(TAPS)
     lines = [
-        "Lector trim bench: the line alone, code search at the mid-tap control, then the locked control",
+        title,
         ".include header.spice",
         ".include cells.spice",
         ".include registers.spice",
@@ -93,9 +92,11 @@ def deck(vdd):
         "* each tap carries its two registers' idle inputs and its wire",
     ]
     for tap in TAPS:
-        lines += [f"xleading_{tap} {tap} vref vdd 0 register_idle", f"xtrailing_{tap} {tap} vref vdd 0 register_held",
-                  f"xwire_{tap} {tap} 0 cparasitic c=5f"]
-    lines += [
+        if registers:
+            lines += [f"xleading_{tap} {tap} vref vdd 0 register_idle", f"xtrailing_{tap} {tap} vref vdd 0 register_held"]
+        if wires:
+            lines.append(f"xwire_{tap} {tap} 0 cparasitic c=5f")
+    return lines + [
         "",
         "* refd and fbk drive the detector and the search's input buffer, on a supply of their own so that vsupply",
         "* carries the line's charge alone",
@@ -106,7 +107,16 @@ def deck(vdd):
         "xbuffer_fbk fbk_logic fbk vdd_loads 0 sg13g2_buf_1",
         "xwire_fbk fbk 0 cparasitic c=5f",
         "xwire_vctrl vctrl 0 cparasitic c=20f",
-        "",
+        ""]
+
+
+def deck(vdd):
+    half = vdd / 2
+    td = FIRST / 2
+    measure_delay = (f"meas tran delay trig v(refd) val={half} td={td} rise={WAVE} "
+                     f"targ v(fbk) val={half} td={td} rise={WAVE}")
+    lines = circuit(vdd, "Lector trim bench: the line alone, code search at the mid-tap control, then the locked control")
+    lines += [
         ".control",
         "* vectors made before the first analysis stay visible through every later one",
         f"let period = {PERIOD}",
@@ -216,6 +226,19 @@ def parse(log):
         for _, delay, _ in found[kind]:
             if not 0 < delay < 3 * PERIOD:
                 raise MeasureError(f"a {kind} run gave no delay from refd to fbk ({delay:g} s)")
+    return found
+
+
+def parse_charges(log):
+    """(code, supply charge over a period, resting supply current) of each charge line."""
+    found = []
+    for line in log.split("\n"):
+        match = RESULT.match(line.strip())
+        if match and match.group(1) == "charge":
+            try:
+                found.append(tuple(float(word) for word in match.groups()[1:]))
+            except ValueError as error:
+                raise MeasureError(f"unreadable charge line: {line.strip()}") from error
     return found
 
 
