@@ -159,6 +159,9 @@ Runs of 2026-12-23 for the register built into the macro:
   delay at the mid tap 1.19 periods, duty growth -48.7 ps, 56.9 fF a cell switched at code 0 (36 fF budget), 70.7 uA
   at rest, 11.8 CPU minutes.
 
+- Run AN: `python3 -m lector.capbudget --line LINE --control 0.6008` at commit cfa9ce6, slow_cold, with LINE the
+  netlist from `signoff extract signoff/dline.toml`: 5.3 CPU minutes.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -269,6 +272,24 @@ in signoff/pending. The precharge residual misses the review's 5 mV at every cro
 ran out of its window at slow_bcs before the split, ran through at every crossing. The crossing fast_cold_high
 (ff, 1.32 V, -10 C) was added because the mid tap is fastest there; it set the bank unit.
 
+### Capacitance budget
+
+In lock every cell takes a 32nd of the period, so the line's power follows the capacitance that it switches. The
+budget is 36 fF a cell at code 0 at slow_cold. The extracted line switches 56.9 fF there (run AN, at the control
+of run AM, 0.6008 V). Each share below is what the line switches less without that part.
+
+| Part | fF a cell |
+|---|---|
+| the tap's two register input networks | 2.3 |
+| the tap's wire to the banks (5 fF estimated) | 5.5 |
+| drawn wiring of both nodes (the extracted capacitors) | 20.2 |
+| bank switches and capacitors, off at code 0 | 5.0 |
+| the cell's own devices (next stage's gates, own drains, starve junctions) and crowbar charge, the rest | 23.9 |
+| whole | 56.9 |
+
+Drawn wiring and the cell's own devices take most of it, so a cell within budget needs a shorter drawn cell as well
+as smaller devices.
+
 ### Mismatch
 
 Eight fixed seeds at tt (run M), the figures that the model will take. The line's DNL is that of its bins at the
@@ -361,6 +382,7 @@ error from 0.697 to 0.693 LSB and the idle power from 567.8 to 569.9 uW.
 
 | Bench | Run | What it gives |
 |---|---|---|
+| lector/capbudget.py | `python3 -m lector.capbudget --line LINE --control V` | the trim bench's code-0 charge run repeated without the register inputs, the tap wires, the drawn wiring or the bank, one at a time: each part's share of the switched capacitance a cell |
 | lector/trim.py | `signoff sim signoff/dline.toml trim --corner tt` | the line alone: the three-bit search at the mid tap, delay_mid_periods, the locked control and the 32 bins, and the capacitance a cell that the line switches at code 0 and at the kept code (its supply charge over a whole period beyond its resting current, over vdd and 32 cells) |
 | benches/precharge.sp | `python3 -m lector.run benches/precharge.sp --cells chargepump,dline --corner tt` | the pump and the line from the supply ramp: precharge residual, mid tap offset, Icp and its mismatch |
 | benches/hitreg_offset.sp | `python3 -m lector.offset --corner tt --seed 1` | one register's decision point against vref, in mV, ps and LSB |
