@@ -763,7 +763,8 @@ because it misreads fewer registers than the one it replaced at every corner run
      - The input offset rose to 40.3 mV sigma over eight seeds (32.2 mV with the equalizer listed last, the same
        circuit with other draws), over the 30 mV target, and the model's DNL was not rerun with it.
      - must check
-     - Recorded in signoff/pending.
+     - Recorded in signoff/pending. The model bench at tt over eight samples (run AO) gave a DNL of 0.075 to 0.736
+       LSB, four samples over 0.5 as with the register before, from the loop's phase error.
      - the offset bench
    * - E3
      - At fast_hot the equalizer conducts into the first part of the evaluation, which fits the sampling instant's

@@ -76,6 +76,22 @@ Switched pump raised the kick ratio at slow_cold
    closely over the corners. Doubling the replica's devices raised a at tt only from 0.79 to 0.85 (run AH), for
    about 118 uW more, so the replica's current is not the way to it.
 
+   A fourth cut (run AP, not built) took both fixes. A lead network on vctrl (two 1.9 pF cap_cmim behind a 2.1k
+   rppd) lets each pump charge land first on the starve gates and spread into the capacitors over about 5 ns,
+   which raised a to 0.90 at slow_hot and 0.94 to 1.0 elsewhere; an nmos in place of the resistor was about five
+   times more resistive at the slow corners and made slow_hot worse (0.854). The pump's reference, a long nmos
+   gated by vctrl over 32.8k, was lifted by 215k from vdd, so that its current grows faster than the overdrive;
+   100 uncascoded units with the longer reset gave a kick ratio of 0.453 (tt), 0.741 (slow_cold), 0.764
+   (slow_hot), 0.434 (fast_hot), 0.398 (fast_cold_high) and 0.358 (fast_wcs), within the 0.9 row everywhere, with
+   no wave-to-wave cycle (at most 7.7 ps of drift over the five waves before the kick) and 45 uA from the pump's
+   supply at tt. It missed the review's 0.75 at slow_hot, and its gain spread over the corners was 2.72 against
+   the band's 2.4. slow_cold and slow_hot lock at nearly the same vctrl (0.610 and 0.622 V) but slow_hot needs
+   about 1.6 times the current, so no reference set by vctrl alone serves both. The lead capacitors also slowed
+   the precharge (residual -19 to -31 mV, and the pump's bias 86 mV from its final value at 360 ns at slow_cold),
+   the up and down currents differed by 10.7% at tt (17.5 ps of static phase error without mismatch), and the pump
+   grew from about 2100 to 17100 um2. It was run as a closed loop of the extracted line, detector and pump alone,
+   never in mismatch samples or in the tdc bench, and was not reviewed.
+
 Bias start-up of the switched pump
    Charged from its 6 uA reference alone, the switched pump's bias decoupling was still 374 mV from its final
    value at the release at slow_cold. A copy of both references eight times wider, linked while hold is high,

@@ -162,6 +162,16 @@ Runs of 2026-12-23 for the register built into the macro:
 - Run AN: `python3 -m lector.capbudget --line LINE --control 0.6008` at commit cfa9ce6, slow_cold, with LINE the
   netlist from `signoff extract signoff/dline.toml`: 5.3 CPU minutes.
 
+- Run AO: `signoff sim signoff/lector.toml model --corner tt -j 2` (the corner and its eight samples) at commit
+  d592adc, with the equalizer register: DNL 0.075 to 0.736 LSB over the samples, four over 0.5 as before, loop phase
+  error -519.8 to -86.0 ps, the model's register offset sigma 22.7 to 31.2 mV a sample, INL 0.119 LSB at the corner;
+  40.8 CPU minutes.
+- Run AP: a closed-loop hand deck (the model bench's core deck with its search's code and control, released 30 ps
+  off lock and kicked by one period 312.5 ps longer after wave 7) of the extracted line, the detector and a pump
+  with 100 rail-switched units, a reference from vctrl lifted from vdd and a lead network on vctrl (a scratch
+  branch, not built into the macro), at tt, slow_cold, slow_hot, fast_hot, fast_cold_high and fast_wcs, and the
+  precharge bench at tt, slow_cold and slow_hot.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -324,13 +334,16 @@ with it the kick ratio at slow_cold rose to 0.961 (run Z) and with the new cell 
 and a pump charge that grows faster with the phase near lock than far from it (run AD). Larger pumps rang after the
 kick (runs AE and AF), and an uncascoded pump of 68 units met the row at every corner and crossing but held a
 two-wave cycle at fast_cold_high and fast_wcs (run AI), though with it the tdc bench met every row but power and the
-power at tt fell to 703.9 uW (run AJ). A proportional pump left the slow corners over the row (run AG). The cell
-switched 48.5 fF a cell at code 0 at slow_cold against the 36 fF budget. The register met its offset target at tt but
-misdecoded at slow_cold (run AB), where a high tap left a side node low. A side-node equalizer fixed the tdc bench at
-the three corners but raised the offset to 40.3 mV sigma (run AK); in the bank bench it read every register right at
-tt and fast_hot and misread 28 to 57 decisions a sample at slow_cold, where the register it replaced misread 60 to
-113 (run AL), so it is built, with slow_cold open. The design failure notes give the figures and causes, and
-signoff/pending lists the open targets.
+power at tt fell to 703.9 uW (run AJ). A proportional pump left the slow corners over the row (run AG). A pump with a
+lead network on vctrl and a reference that follows vctrl held the kick ratio between 0.358 and 0.764 at six corners
+and crossings without a wave-to-wave cycle (run AP), but missed the review's 0.75 at slow_hot, slowed the precharge
+and grew eightfold in area, and has been run only as a closed loop of line, detector and pump. The cell switched 48.5
+fF a cell at code 0 at slow_cold against the 36 fF budget. The register met its offset target at tt but misdecoded at
+slow_cold (run AB), where a high tap left a side node low. A side-node equalizer fixed the tdc bench at the three
+corners but raised the offset to 40.3 mV sigma (run AK); in the bank bench it read every register right at tt and
+fast_hot and misread 28 to 57 decisions a sample at slow_cold, where the register it replaced misread 60 to 113 (run
+AL), so it is built, with slow_cold open. The design failure notes give the figures and causes, and signoff/pending
+lists the open targets.
 
 ### CPU
 
