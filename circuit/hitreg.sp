@@ -1,41 +1,43 @@
 .subckt hitreg vdd vss clk in vref q
 
-* input pair and tail
-xtail tail clk vss vss sg13_lv_nmos w=2.8u l=0.13u ; 3.3 times the pair, so the pair conducts early in the rising clk edge
-xin sidein in tail vss sg13_lv_nmos w=0.85u l=0.13u ; 16 uA at vgs 0.6 (gmid_nmos_tt, l 0.13, vgs 0.6: 18.4 uA/um, gm/id 10.4); 0.87 um loaded the tap more than the old 0.62 + 0.38 um did at slow_cold with clk low
-xref sideref vref tail vss sg13_lv_nmos w=0.85u l=0.13u ; matches xin
-* There is no kickback dummy. A firing register moves its tap edge by at most 9 ps without one (kick_max_ps at
-* slow_cold), and a dummy's gate would come out of the pair's share of the tap load.
+* preamplifier
+* The pair integrates its difference on prein and preref from the rising clk until late_b falls, then stops with
+* both nodes still high, so the latch pair below them works in saturation at every corner.
+xstop tail late_b foot vss sg13_lv_nmos w=1.4u l=0.13u ; ends the integration when late_b falls; with xtail it pulls the tail down early in the clk edge (aperture_ps)
+xtail foot clk vss vss sg13_lv_nmos w=1.4u l=0.13u ; matches xstop
+xin prein in tail vss sg13_lv_nmos w=1u l=0.16u ; the pair sets the offset (its threshold difference alone gave 29 mV rms over seeds 1 to 8 at 0.85/0.13 um), so it takes the area that keeps the tap load below the old register's (load_low_ff)
+xref preref vref tail vss sg13_lv_nmos w=1u l=0.16u ; matches xin
+xpcin prein clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, the integrating node's capacitance sets the preamplifier's gain
+xpcref preref clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matches xpcin
+* There is no kickback dummy. A firing register moves its tap edge by at most 8 ps without one (kick_max_ps).
+
+* latch input pair
+* Each device takes the opposite preamplifier node, so a tap above vref still pulls outin down.
+xbin sidein preref latetail vss sg13_lv_nmos w=1u l=0.24u ; area for mismatch, which the preamplifier's gain divides (about 0.4 mV at the input for 1 mV of threshold at tt)
+xbref sideref prein latetail vss sg13_lv_nmos w=1u l=0.24u ; matches xbin
+xlatetail latetail late vss vss sg13_lv_nmos w=2u l=0.13u ; common tail, so its own mismatch does not reach the decision
 
 * regeneration
-* The side nodes are not precharged. They float near vdd - Vt under the precharged outputs, so the latch nmos conduct
-* as soon as the tail does and the pair's difference goes straight into the outputs. After a long idle they creep up
-* towards vdd, which costs about a tenth of the gain (the bank bench's first two hits).
 xnin outin outref sidein vss sg13_lv_nmos w=2u l=0.24u ; four times the area of a 1/0.13 device for half its mismatch, at the same strength (gmid_nmos_slow_cold, vgs 0.6)
 xnref outref outin sideref vss sg13_lv_nmos w=2u l=0.24u ; matches xnin
 xpin outin outref vdd vdd sg13_lv_pmos w=1u l=0.13u ; as xnin, from the pmos side (gmid_pmos_slow_cold, l 0.13)
 xpref outref outin vdd vdd sg13_lv_pmos w=1u l=0.13u ; matches xpin
 
 * precharge
+* The side nodes are precharged as well. Left floating, they kept the last decision's imbalance and the register
+* alternated its decisions with a constant tap.
 xcin outin clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; resets the output in well under the 2 ns low phase (reset_ps of the block bench), with less load on clk (gmid_pmos_tt, l 0.13, vgs 1.19: 170 uA/um)
 xcref outref clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matches xcin
-
-* side node equalizer
-* A tap that is high while clk is low joins sidein to the tail, which the last evaluation left near ground, and
-* sidein stays pulled down after the tap falls. Without xeq a register then leaned towards 1 with its tap at 0 V,
-* since at slow_cold vref is close to the nmos threshold and the pair gives little current against that lead.
-xeq sidein clk sideref vdd sg13_lv_pmos w=0.6u l=0.13u ; 0.3 um still misread a tap that fell 150 ps before clk at slow_cold
+xsin sidein clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xcin
+xsref sideref clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matches xsin
 
 * late clock
-* With vref at vdd/2 the pair carries too little to drive the latch fast, so late grounds both side nodes and the
-* latch regenerates on its own current. The first inverter is skewed low and the second high, so late rises about
-* 45 ps after clk at tt; the register samples its tap about 45 ps after clk (66 ps at slow_cold, aperture_ps).
+* The first inverter is skewed low and the second high. late_b falls some 30 ps after clk at tt and ends the
+* preamplifier's integration, and late starts the latch one inverter later.
 xlatep1 late_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ; fast reset of late when clk falls; 0.5 um cost 10 fJ a cycle
-xlaten1 late_b clk vss vss sg13_lv_nmos w=1.5u l=0.13u ; 1.5 times xlatep1, so late_b falls early in the rising clk edge; 2 um sampled 6 ps sooner at slow_cold but left a register of the bank bench's sample 5 wrong after a long idle, 1 um sampled 10 ps later
+xlaten1 late_b clk vss vss sg13_lv_nmos w=1u l=0.13u ; as xlatep1, so late_b falls late enough for the stack to pull a tail left high by a long idle below the pair's threshold at slow_cold; at 1.5 um a register read wrong after a long idle, at 0.8/0.4 um prein fell to 0.24 V at fast_hot and the latch pair starved
 xlatep2 late late_b vdd vdd sg13_lv_pmos w=3u l=0.13u ; six times the nmos, so late rises as soon as late_b starts to fall
 xlaten2 late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; fast fall of late
-xbin sidein late vss vss sg13_lv_nmos w=1u l=0.24u ; area for mismatch as xnin, same strength as the 0.5/0.13 device before (gmid_nmos_tt, vgs 1.2)
-xbref sideref late vss vss sg13_lv_nmos w=1u l=0.24u ; matches xbin
 
 * output inverters
 xsetp set outin vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, the same input load whatever the latch holds

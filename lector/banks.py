@@ -45,7 +45,7 @@ def patterns():
 
 def phases(count):
     """The low time before each hit and its high time. The first two hits come after 2 us of idle of each bank,
-    since the side nodes of an idle register creep up through its latch nmos."""
+    since an idle register's tail settles a threshold below its tap or vref and must be pulled down at the edge."""
     return [(LONG, LONG) if hit < 2 else (SHORT, SHORT) for hit in range(count)]
 
 

@@ -145,15 +145,17 @@ def expand(text, folder=".", depth=0):
 
 
 # nodes of a hit register while its clock is low: precharged high, or held low by the clock
-IDLE_LEVELS = {"clk": "vss", "late": "vss", "late_b": "vdd", "outin": "vdd", "outref": "vdd"}
+IDLE_LEVELS = {"clk": "vss", "late": "vss", "late_b": "vdd", "prein": "vdd", "preref": "vdd", "outin": "vdd",
+               "outref": "vdd"}
 
-# The side nodes float while the clock is low and creep up through the latch nmos, so the idle network keeps them
-# as its own nodes, with every device on them, instead of tying them to a rail.
-IDLE_INNER = ("tail", "sidein", "sideref")
+# The pair's tail and the node below it float while the clock is low, so the idle network keeps them as its own
+# nodes, with every device on them, instead of tying them to a rail.
+IDLE_INNER = ("tail", "foot")
 
-# the same nodes once a decision has settled with the clock high: the side nodes grounded by late
-HELD_LEVELS = {"clk": "vdd", "late": "vdd", "late_b": "vss", "sidein": "vss", "sideref": "vss"}
-HELD_INNER = ("tail",)
+# The same nodes once a decision has settled with the clock high. The preamplifier's nodes then hold a level a
+# little below vdd, which is taken as vdd.
+HELD_LEVELS = {"clk": "vdd", "late": "vdd", "late_b": "vss", "prein": "vdd", "preref": "vdd"}
+HELD_INNER = ("tail", "foot")
 
 
 def register_devices(text):

@@ -7,25 +7,25 @@ from lector import spice
 CASES = Path(__file__).parent / "cases"
 
 
-def test_idle_network_keeps_the_tail_and_floating_side_nodes_with_the_devices_on_them():
+def test_idle_network_keeps_the_tail_and_its_foot_with_the_devices_on_them():
     text = spice.register_idle_network((CASES / "hitreg_small.sp").read_text())
     lines = text.strip().split("\n")
     assert lines[0] == ".subckt register_idle tap vref vdd vss"
-    assert lines[1:-1] == ["xtail tail vss vss vss sg13_lv_nmos w=2u l=0.13u",
-                           "xin sidein tap tail vss sg13_lv_nmos w=0.7u l=0.13u",
-                           "xref sideref vref tail vss sg13_lv_nmos w=0.7u l=0.13u",
-                           "xnin vdd vdd sidein vss sg13_lv_nmos w=1u l=0.18u",
-                           "xbin sidein vss vss vss sg13_lv_nmos w=0.5u l=0.18u",
+    assert lines[1:-1] == ["xstop tail vdd foot vss sg13_lv_nmos w=1u l=0.13u",
+                           "xtail foot vss vss vss sg13_lv_nmos w=1u l=0.13u",
+                           "xin vdd tap tail vss sg13_lv_nmos w=0.7u l=0.13u",
+                           "xref vdd vref tail vss sg13_lv_nmos w=0.7u l=0.13u",
                            "xdin vss tap vss vss sg13_lv_nmos w=0.3u l=0.13u"]
 
 
-def test_held_network_has_the_clock_and_side_nodes_high_and_low_the_other_way():
+def test_held_network_has_the_clock_high_and_late_b_low():
     text = spice.register_networks((CASES / "hitreg_small.sp").read_text())
     held = text[text.index(".subckt register_held"):].strip().split("\n")
     assert held[0] == ".subckt register_held tap vref vdd vss"
-    assert held[1:-1] == ["xtail tail vdd vss vss sg13_lv_nmos w=2u l=0.13u",
-                          "xin vss tap tail vss sg13_lv_nmos w=0.7u l=0.13u",
-                          "xref vss vref tail vss sg13_lv_nmos w=0.7u l=0.13u",
+    assert held[1:-1] == ["xstop tail vss foot vss sg13_lv_nmos w=1u l=0.13u",
+                          "xtail foot vdd vss vss sg13_lv_nmos w=1u l=0.13u",
+                          "xin vdd tap tail vss sg13_lv_nmos w=0.7u l=0.13u",
+                          "xref vdd vref tail vss sg13_lv_nmos w=0.7u l=0.13u",
                           "xdin vdd tap vdd vss sg13_lv_nmos w=0.3u l=0.13u"]
     assert text.startswith(".subckt register_idle tap vref vdd vss")
 
@@ -37,7 +37,7 @@ def test_held_network_refuses_a_node_with_no_held_level():
 
 
 def test_idle_network_refuses_an_unknown_node():
-    text = (CASES / "hitreg_small.sp").read_text().replace("xin sidein", "xin sidemid")
+    text = (CASES / "hitreg_small.sp").read_text().replace("xin prein", "xin premid")
     with pytest.raises(spice.SpiceError):
         spice.register_idle_network(text)
 
