@@ -106,11 +106,11 @@ and 24 of settling after a 3-cycle synchronizer), so it is nearly the same at ev
 Results
 -------
 
-The hit register now joins its side nodes through a pmos while its clock is low (run AL). The tdc figures below were
-taken with the register it replaced. With the new register the tdc bench gave a worst hit error of 0.555 (tt), 0.792
-(slow_cold) and 0.539 (fast_hot) LSB and no bubble (run AK), and in the bank bench it read every register right in
-eight mismatch samples at tt and at fast_hot but misread 28 to 57 of 384 decisions in each sample at slow_cold (run
-AL), an open item.
+The hit register now has an integrating preamplifier ahead of its latch (runs AQ and AR). The tdc figures below were
+taken with the precharged register of the first cut. With the new register the tdc bench met every row but power at
+the three corners, with a worst hit error of 0.487 (tt), 0.791 (slow_cold) and 0.585 (fast_hot) LSB, no bubble and
+855.5 uW at tt (run AR). In the bank bench it read every register right in eight mismatch samples at tt and at
+fast_hot but misread 2 to 11 of 384 decisions in six samples at slow_cold (run AQ), an open item.
 
 .. list-table::
    :header-rows: 1

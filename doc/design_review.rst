@@ -794,3 +794,86 @@ because it misreads fewer registers than the one it replaced at every corner run
      - must check
      - The design failure notes and this table record it.
      - reading of the documents
+
+Review of the register's preamplifier
+-------------------------------------
+
+The register with an integrating preamplifier ahead of its latch was read by one fresh reviewer against the
+specification, from its runs (run AQ) and before the tdc bench with it had finished, without new runs. The reviewer
+found it no worse than the equalizer register on anything measured and advised building it, unless the first
+leading snapshot at slow_cold bubbled or the conversion deck there lost its operating point; the tdc bench then
+settled both (run AR).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - G1
+     - The preamplifier's state depends on how long the register sat idle. At slow_cold 34 of the 35 wrong bank
+       decisions are on the leading bank's first hit, the one after the operating point, and in the macro the taps
+       swing rail to rail through the idle, which no bench gives before a hit at 150 mV.
+     - must check
+     - The tdc bench's first leading snapshot at slow_cold read (run AR). A bank bench with rail-to-rail idle taps is
+       not built.
+     - run AR; open
+   * - G2
+     - The bank row is still missed at slow_cold: 2 to 11 wrong decisions in six seeds, two seeds with no result.
+     - must check
+     - Listed in signoff/pending with its best figure.
+     - signoff/pending
+   * - G3
+     - Two slow_cold bank decks did not find their operating point directly, because prein, preref and the tail
+       float at DC in the held bank; the conversion deck holds the same nodes.
+     - must check
+     - The tdc bench's conversion deck at slow_cold (run AR). The two bank seeds are open.
+     - run AR; open
+   * - G4
+     - Offset 30.1 mV sigma at slow_cold over seeds 1 to 7, just over 30 mV, and every offset bench sees only a short
+       idle. Seed 8 stopped on a first-decision effect near 12.4 mV.
+     - must check
+     - Recorded. The offset after a long idle is not measured.
+     - open
+   * - G5
+     - The sampling instant is 87.0 ps at slow_cold against 94 ps (66.2 before), measured with a sharp clock after
+       about 2 ns of idle.
+     - must check
+     - The tdc bench's worst hit error at slow_cold (run AR).
+     - run AR
+   * - G6
+     - 1 mV resolves in 1497 ps at slow_cold against 1500 (1042 before), and 1236 ps at fast_hot (346 before).
+     - must check
+     - Recorded. Not run with the spine's clock or after a long idle.
+     - open
+   * - G7
+     - Run at three corners only; tail creep grows with temperature, so slow_hot may be worse than slow_cold for G1.
+     - must check
+     - Not run at the crossings.
+     - open
+   * - G8
+     - The held idle network takes prein and preref at vdd, while in a long hold they float.
+     - note
+     - None.
+     - open
+   * - G9
+     - The register is a dynamic preamplifier ahead of a StrongARM latch, where the architecture names a StrongARM
+       comparator, and its latch is a NOR latch.
+     - note
+     - Recorded in the README's register description.
+     - reading of the documents
+   * - G10
+     - The equalizer register's slow_cold bank runs started from a supply ramp and the preamplifier's from an
+       operating point, so their first hits are not alike.
+     - note
+     - Recorded; the equalizer register misread on every hit, not only the first.
+     - run AL
+   * - G11
+     - Each tap carries one register with its clock high and one with it low: 2.38 fF at tt, 2.37 at slow_cold and
+       3.06 at fast_hot, against 2.82, 2.66 and 2.92 before.
+     - note
+     - None needed.
+     - run AQ

@@ -224,10 +224,34 @@ Unprecharged side nodes remembered the tap's history
 Register misreads under mismatch at slow_cold
    With the equalizer, between 9 and 19 of the 64 registers of a bank bench sample at slow_cold read the same value
    whatever their tap (run AL), and the offset bench there gave 88.3 and 82.8 mV in two seeds and more than 250 mV in
-   three of eight. The same bench without mismatch reads every register right. At slow_cold vref (0.54 V) lies
-   close to the nmos threshold, so the input pair carries little current in the 66 ps before late grounds the side
-   nodes, and the mismatch of the latch and bypass devices then outweighs what the pair has built. Open, and listed
-   in signoff/pending.
+   three of eight. The same bench without mismatch reads every register right. Shifting one device's gate at a time
+   (run AQ) found the cause. At slow_cold the pair carries about 2 uA a side against 16 uA at tt, so when late fires
+   66 ps after the clock the outputs differ by only about 0.3 times the input, and the grounding devices then pull
+   both side nodes down at full gate drive. An offset moved by 4.2 mV per mV of shift on a grounding device and 6.3
+   mV per mV on a latch nmos, against 1.0 on the input pair. Weaker grounding devices brought the offsets in but put
+   the sampling instant at 101 to 211 ps, past the 94 ps target. The register now integrates the pair's difference on
+   precharged nodes of its own (prein, preref) until late_b falls, and those nodes drive a latch input pair with one
+   common tail on late. At tt the offset then moves 0.44 mV per mV of shift on that pair and 0.18 on a latch nmos, so
+   the input pair sets the offset, and it took the area that the freed tap load allowed. Over seeds 1 to 8 the bank
+   bench gave 0 wrong decisions at tt and fast_hot and 2 to 11 at slow_cold in the six seeds that ran, and the offset
+   27.5 mV sigma at tt (run AQ).
+
+Preamplifier nodes collapsing
+   In the first preamplifier the latch pair's sources sat on a swinging tail under a stop device, and prein and
+   preref fell to 0.24 V at fast_hot, which starved the latch. The stop device now sits at the top of the stack and
+   the window is short. A window one inverter longer (late_b's nmos at 0.5/0.5 um) put the sampling instant at 102 ps
+   at slow_cold. Precharging the tail high left the window empty, and a stop below the tail let the floating nodes
+   integrate on after it (122 ps). Floating side nodes kept the last decision's imbalance, and the register
+   alternated with a constant tap, so the side nodes are precharged again.
+
+Preamplifier window after a long idle
+   After a long idle the tail sits a threshold below the higher of tap and vref, and at slow_cold the stack does not
+   pull it below the pair's turn-on before late_b falls, so the pair barely conducts and the latch's mismatch
+   decides. Most of the remaining wrong decisions at slow_cold are on the leading bank's first hit, which starts from
+   the operating point (run AQ). A narrower late_b nmos (1 um) cut them from 16 to 33 a sample to 2 to 11. Open: a
+   stop timed by the preamplifier's own fall, instead of an inverter delay, is the fix left. Two slow_cold bank decks
+   did not find their operating point directly, because prein, preref and the tail float at DC in the held bank, and
+   the clock-high input load at fast_hot rose from 1.63 to 1.79 fF.
 
 Drawn line
 ----------
