@@ -181,6 +181,12 @@ Runs of 2026-12-23 for the register built into the macro:
   power 855.5 uW at tt, 40.1 to 41.9 CPU minutes a corner; switched capacitance a cell at code 0 56.5, 57.1 and 57.5 fF
   and at the kept code 103.0, 57.1 and 153.8 fF.
 
+- Run AS: `time bash .ci/run` in a fresh clone of commit cb19d4e with an empty HOME, on an 8-core machine: exit 0,
+  dline SIGNOFF PASS, lector SIGNOFF OPEN with power (855.5 uW at tt) and dnl (0.064 to 0.729 LSB, four of eight
+  samples over 0.5) open, bank_decisions 0 in every sample; 63.7 minutes of wall time and 252.7 CPU minutes
+  (251.8 user, 0.9 system), the tdc bench 45.1 (tt), 44.8 (slow_cold) and 46.1 (fast_hot) CPU minutes, the model
+  bench 4.4 to 5.9 a run.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -268,7 +274,7 @@ alone it grew by 627 ps at tt and one snapshot in forty bubbled at the wrap (run
 | register input offset sigma (plan; review ≤ 30 mV) | ≤ 5 mV | 27.5 mV at tt, 30.1 mV at slow_cold over seeds 1 to 7 | run AQ, schematic |
 | bank bench wrong decisions in each of 8 samples (review, R20) | 0 | 0 at tt and fast_hot, 2 to 11 at slow_cold in six seeds, two with no operating point | run AQ, schematic |
 | tdc bench CPU at every corner (R1) | ≤ 30 min | 43.7 (tt), 43.5 (slow_cold), 44.1 (fast_hot) min | run V |
-| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 228.6 min | run V |
+| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 252.7 min (228.6 in run V) | run AS |
 
 ### Crossings
 
@@ -356,6 +362,10 @@ fast_hot, 2 to 11 a sample at slow_cold, 27.5 mV sigma at tt (run AQ), and every
 corners (run AR). The design failure notes give the figures and causes, and signoff/pending lists the open targets.
 
 ### CPU
+
+The last clean-clone CI, run AS, took 63.7 minutes of wall time and 252.7 CPU minutes on an 8-core machine, with
+the bank bench's eight samples (about 11 CPU minutes) and the trim bench's charge run added since run V.
+On a 2-core machine that is about 126 minutes of wall time, over CI's 120 (an estimate from the CPU time).
 
 Run V took 58.6 minutes of wall time and 228.6 CPU minutes (227.6 user, 1.0 system) for the whole of `.ci/run` on
 an 8-core machine, over the review's 200 minutes. The tdc bench took 43.7 (tt), 43.5 (slow_cold) and 44.1
