@@ -42,12 +42,9 @@ def bank_removed(text):
 
 
 def deck(vdd, control, registers=True, wires=True):
-    half = vdd / 2
     lines = trim.circuit(vdd, "Lector capacitance budget: the line at code 0 and a fixed control", registers, wires)
     lines += [".control", f"let period = {trim.PERIOD}", "let code = 0", f"alter vcontrol dc = {control}",
-              f"tran 5p {trim.STOP} 0 20p",
-              f"meas tran start when v(refd)={half} rise={trim.WAVE} td={trim.FIRST / 2}",
-              *trim.charge_lines("code"), ".endc", ".end", ""]
+              *trim.charge_run(vdd), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -86,13 +83,14 @@ def main(argv=None):
         folder = Path(args.folder or spice.ROOT / "build" / "runs" / f"capbudget.{args.corner}").resolve()
         variants = {"whole": (line, True, True), "registers": (line, False, True), "tap_wires": (line, True, False),
                     "drawn_wiring": (drawn_wiring_removed(line), True, True), "bank": (bank_removed(line), True, True)}
+        header, networks = spice.header(point), spice.register_networks(register)
         totals = {}
         for name, (netlist, registers, wires) in variants.items():
             where = folder / name
             where.mkdir(parents=True, exist_ok=True)
-            (where / "header.spice").write_text(spice.header(point))
+            (where / "header.spice").write_text(header)
             (where / "cells.spice").write_text(netlist + f"\n.include {spice.pdk_root() / spice.KIT_CELLS}\n")
-            (where / "registers.spice").write_text(spice.register_networks(register))
+            (where / "registers.spice").write_text(networks)
             (where / "budget.sp").write_text(deck(vdd, args.control, registers, wires))
             totals[name] = trim.switched_capacitance(*charge(spice.run(where / "budget.sp", where)), vdd)
         print(f"switched_cap_code0_ff = {totals['whole'] * 1e15:.4g}")

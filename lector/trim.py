@@ -50,6 +50,12 @@ def charge_lines(code):
             f"echo charge $&{code} $&cycle $&rest"]
 
 
+def charge_run(vdd):
+    """Control lines of one run of the line at its present code and control, which echo its supply charge."""
+    return [f"tran 5p {STOP} 0 20p", f"meas tran start when v(refd)={vdd / 2} rise={WAVE} td={FIRST / 2}",
+            *charge_lines("code")]
+
+
 def circuit(vdd, title, registers=True, wires=True):
     """The deck's title and circuit: the line with its pins, control and bank sources, and the loads on its taps
     (each tap's two register input networks and its wire, unless left out) and on refd, fbk and vctrl."""
@@ -199,9 +205,7 @@ def deck(vdd):
         "* code 0 at the same control, for its switched charge",
         "let code = 0",
         *bank_lines("code", ""),
-        f"tran 5p {STOP} 0 20p",
-        f"meas tran start when v(refd)={half} rise={WAVE} td={td}",
-        *charge_lines("code"),
+        *charge_run(vdd),
         ".endc", ".end", ""]
     return "\n".join(lines) + "\n"
 
