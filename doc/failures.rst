@@ -360,6 +360,11 @@ Transient run twice
 Timestep too small
    The pump bench stopped when hold fell. The benches use method=gear (with reltol=1e-4 in the block benches).
 
+Bank bench stopped during the supply ramp
+   The bank bench held every tap at its level from t = 0 while the supply ramped over 1 ns, so the taps sat above
+   the supply and some mismatch samples stopped on 'timestep too small' near 0.3 to 0.6 ns (run AL). The supply
+   is now at its level from the operating point on.
+
 Model and planted faults
 ------------------------
 

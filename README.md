@@ -317,6 +317,10 @@ as smaller devices.
 
 ### Mismatch
 
+With the preamplifier register the whole circuit has been run in mismatch only through the model bench (eight
+samples at tt, run AS) and the bank bench (both banks, each register its own draw, runs AQ and AS). The tdc bench in
+mismatch samples 1 to 4 at tt has not been run with it, and is listed in signoff/pending.
+
 Eight fixed seeds at tt (run M), the figures that the model will take. The line's DNL is that of its bins at the
 locked control, without the registers.
 
