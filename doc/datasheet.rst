@@ -33,16 +33,23 @@ Pins
      - discriminated crystal pulse, at least 2 ns high and 2 ns low
    * - en
      - input
-     - high to calibrate and run; low clears the search at once
+     - high to calibrate and run; low clears the search at once; must be low until the supply is up; the search
+       starts when en rises
    * - lock
      - output
      - high once the loop has settled after the search
    * - snap_r0 to snap_r31
      - output
-     - taps 1 to 32 as frozen at the hit's rising edge, held until the next one
+     - taps 1 to 32 as frozen at the hit's rising edge, held until the next one; settled 1.09 (tt), 2.06
+       (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots
+       (run AT); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a
+       few ns before the edge can read high
    * - snap_f0 to snap_f31
      - output
-     - taps 1 to 32 as frozen at the hit's falling edge, held until the next one
+     - taps 1 to 32 as frozen at the hit's falling edge, held until the next one; settled 1.09 (tt), 2.06
+       (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots
+       (run AT); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a
+       few ns before the edge can read high
 
 Operating range
 ---------------
@@ -64,6 +71,9 @@ pin's rising edge, and a hit reaches its bank a fixed delay after the hit pin. T
 reference pin's rising edge is the offset less the hit delay plus (c + 0.5) periods over 32. A hit whose phase lies in
 the middle half of the period takes the count latched on the rising edge, and any other hit takes the count latched
 on the falling edge, so the count is never read near the edge that changes it.
+
+The search sets the bank code once, when en rises, and it is then held, so after a change of supply en must be taken
+low and high again.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +119,11 @@ Results
 The hit register now has an integrating preamplifier ahead of its latch (runs AQ and AR). The tdc figures below were
 taken with the precharged register of the first cut. With the new register the tdc bench met every row but power at
 the three corners, with a worst hit error of 0.487 (tt), 0.791 (slow_cold) and 0.585 (fast_hot) LSB, no bubble and
-855.5 uW at tt (run AR). In the bank bench it read every register right in eight mismatch samples at tt and at
-fast_hot but misread 2 to 11 of 384 decisions in six samples at slow_cold (run AQ), an open item.
+855.5 uW at tt (run AR). In the bank bench, whose taps are held still, it read every register right in eight mismatch
+samples at tt and at fast_hot but misread 2 to 11 of 384 decisions in six samples at slow_cold (run AQ), an open item.
+The whole circuit in mismatch samples at tt bubbles, also an open item: after an idle of its bank, a register whose
+tap fell a few ns before its clock can read it high (one snapshot in forty in sample 3 of run AU), and in sample 2
+the phase error at lock was 188.6 ps against 78 and the kick ratio 0.950 against 0.9.
 
 .. list-table::
    :header-rows: 1

@@ -819,9 +819,9 @@ settled both (run AR).
        decisions are on the leading bank's first hit, the one after the operating point, and in the macro the taps
        swing rail to rail through the idle, which no bench gives before a hit at 150 mV.
      - must check
-     - The tdc bench's first leading snapshot at slow_cold read (run AR). A bank bench with rail-to-rail idle taps is
-       not built.
-     - run AR; open
+     - The tdc bench's first leading snapshot at slow_cold read (run AR). In mismatch sample 3 at tt that snapshot
+       bubbled (run AU). A bank bench with rail-to-rail idle taps is not built.
+     - runs AR and AU; open
    * - G2
      - The bank row is still missed at slow_cold: 2 to 11 wrong decisions in six seeds, two seeds with no result.
      - must check

@@ -268,6 +268,8 @@ Preamplifier window after a long idle
    stop timed by the preamplifier's own fall, instead of an inverter delay, is the fix left. Two slow_cold bank decks
    did not find their operating point directly, because prein, preref and the tail float at DC in the held bank, and
    the clock-high input load at fast_hot rose from 1.63 to 1.79 fF.
+   The whole circuit shows it at tt in mismatch: in sample 3 the first leading snapshot after the bank's 110 ns idle
+   read high a tap that had fallen 3.6 ns before its clock (run AU).
 
 Drawn line
 ----------

@@ -42,6 +42,26 @@ def crossings(time, values, level, edge):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def last_change(time, series, level, start, stop):
+    """Time after start of the last crossing of level, either way, by any of the series within (start, stop]: the
+    time after which all of them hold their logic levels. 0 when none crosses."""
+    time = np.asarray(time, float)
+    if not stop > start or not time[0] <= start or not stop <= time[-1]:
+        raise MeasureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is empty or outside the run")
+    if not series:
+        raise MeasureError("no series to watch")
+    latest = start
+    for values in series:
+        values = np.asarray(values, float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise MeasureError("a series is not a finite vector on the time axis")
+        times = np.concatenate([crossings(time, values, level, +1), crossings(time, values, level, -1)])
+        inside = times[(times > start) & (times <= stop)]
+        if inside.size:
+            latest = max(latest, float(inside.max()))
+    return latest - start
+
+
 def first_after(times, start):
     later = [time for time in times if time > start]
     if not later:

@@ -332,14 +332,22 @@ class Bench:
         self.figure("idle_power_uw", idle * 1e6)
 
         # hits
-        results, near, bubbles = [], 0, 0
+        results, near, bubbles, settles = [], 0, 0, []
         all_tap_rises = np.sort(np.concatenate([np.array(times) for times in tap_rises.values()]))
+        hit_edges = {+1: edges(pins, "hit", +1), -1: edges(pins, "hit", -1)}
         for bank, clock, edge in (("r", "hclk_r", +1), ("f", "hclk_f", -1)):
             clocks = [time for time in edges(pins, clock, +1) if time > t_hits]
             planned = [time for time, kind in schedule if kind == edge]
             if len(clocks) != len(planned):
                 raise MeasureError(f"{len(planned)} hit edges were sent to bank {bank} and it clocked {len(clocks)} times")
+            bank_pins = [snaps[f"snap_{bank}{k}"] for k in range(32)]
             for when in clocks:
+                # the snapshot pins are settled once the last of them has crossed half the supply, counted from the
+                # hit pin's edge, up to the bank's next hit (or en falling, for its last)
+                pin = measure.last_before(hit_edges[edge], when)
+                following = [time for time in hit_edges[edge] if time > pin]
+                settle = measure.last_change(snaps["time"], bank_pins, half, pin, following[0] if following else t_en_fall)
+                settles.append(settle)
                 bits = [int(np.interp(when + READ_AFTER, snaps["time"], snaps[f"snap_{bank}{k}"]) > half) for k in range(32)]
                 code, transitions = measure.decode(bits)
                 bubbles += transitions != 2
@@ -349,8 +357,9 @@ class Bench:
                 near += float(np.min(np.abs(all_tap_rises - when))) <= NEAR_TAP
                 shown = "bubble" if error is None else f"{error:+.3f}"
                 print(f"hit {bank} at {when * 1e9:9.4f} ns: snapshot {''.join(map(str, bits))} code {code} "
-                      f"known {known / LSB:7.3f} LSB error {shown}", flush=True)
+                      f"known {known / LSB:7.3f} LSB error {shown}, settled {settle * 1e9:.3f} ns after the hit pin", flush=True)
         self.figure("bubbles", bubbles)
+        self.figure("snapshot_settle_ns", max(settles) * 1e9)
         self.figure("near_tap_hits", near)
         valid = [error for *_, error in results if error is not None]
         if len(valid) == len(results):
@@ -360,7 +369,6 @@ class Bench:
 
         # coarse count: the chip's counters latch on both reference edges and the fine code picks the stable one
         ref_rises, ref_falls = edges(pins, "ref", +1), edges(pins, "ref", -1)
-        hit_edges = {+1: edges(pins, "hit", +1), -1: edges(pins, "hit", -1)}
         delays_by_bank = {"r": delays[0], "f": delays[1]}
         coarse_errors = 0
         for bank, when, code, known, error in results:

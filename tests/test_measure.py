@@ -141,6 +141,35 @@ def test_power_of_a_known_current():
         measure.hit_power(300e-6, [])
 
 
+def test_last_change_is_the_latest_crossing_of_any_series_in_either_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    early_rise = np.array([0.0, 0.0, 1.2, 1.2, 1.2, 1.2, 1.2])   # crosses 0.6 at 1.5
+    late_fall = np.array([1.2, 1.2, 1.2, 1.2, 0.0, 0.0, 0.0])    # crosses 0.6 at 3.5
+    assert measure.last_change(time, [early_rise, late_fall], 0.6, 1.0, 6.0) == pytest.approx(2.5)
+    assert measure.last_change(time, [late_fall, early_rise], 0.6, 1.0, 6.0) == pytest.approx(2.5)
+    # a crossing after the window's end (the next hit) or before its start is not counted
+    assert measure.last_change(time, [early_rise, late_fall], 0.6, 1.0, 3.0) == pytest.approx(0.5)
+    assert measure.last_change(time, [early_rise], 0.6, 2.0, 6.0) == 0.0
+
+
+def test_last_change_of_held_pins_is_zero():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.last_change(time, [np.full(3, 1.2), np.full(3, 0.01)], 0.6, 0.0, 2.0) == 0.0
+
+
+@pytest.mark.parametrize("start, stop, series", [
+    (1.0, 1.0, [[0.0, 1.2, 1.2]]),           # empty window
+    (-1.0, 2.0, [[0.0, 1.2, 1.2]]),          # window before the run
+    (0.0, 3.0, [[0.0, 1.2, 1.2]]),           # window after the run
+    (0.0, 2.0, []),                          # nothing to watch
+    (0.0, 2.0, [[0.0, float("nan"), 1.2]]),  # garbled values
+    (0.0, 2.0, [[0.0, 1.2]]),                # series off the time axis
+])
+def test_last_change_refuses_bad_windows_and_series(start, stop, series):
+    with pytest.raises(MeasureError):
+        measure.last_change([0.0, 1.0, 2.0], series, 0.6, start, stop)
+
+
 def test_read_wrdata(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" 0 0.1 0 1.0\n 1e-9 0.2 1e-9 1.1\n 2e-9 0.3 2e-9 1.2\n")

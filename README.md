@@ -25,10 +25,10 @@ en  ─► search ─► hold, pfd_rst, run, launch, bank[2:0], lock
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ref | input | 100 MHz reference, 50% duty |
 | hit | input | discriminated crystal pulse, at least 2 ns high and 2 ns low |
-| en | input | high to calibrate and run; low clears the search at once |
+| en | input | high to calibrate and run; low clears the search at once; must be low until the supply is up; the search starts when en rises |
 | lock | output | high once the loop has settled after the search |
-| snap_r0 to snap_r31 | output | taps 1 to 32 as frozen at the hit's rising edge, held until the next one |
-| snap_f0 to snap_f31 | output | taps 1 to 32 as frozen at the hit's falling edge, held until the next one |
+| snap_r0 to snap_r31 | output | taps 1 to 32 as frozen at the hit's rising edge, held until the next one; settled 1.09 (tt), 2.06 (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots (run AT); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a few ns before the edge can read high |
+| snap_f0 to snap_f31 | output | taps 1 to 32 as frozen at the hit's falling edge, held until the next one; settled 1.09 (tt), 2.06 (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots (run AT); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a few ns before the edge can read high |
 
 The fine code of a snapshot is the index of the last tap that the reference's rising edge has passed, modulo 32, so
 code 0 means tap 32. A valid snapshot has exactly one rising and one falling transition, read circularly. The chip
@@ -37,6 +37,9 @@ edge, and a hit reaches its bank a fixed delay after the hit pin (both in the ta
 code c after the reference pin's rising edge is the offset less the hit delay plus (c + 0.5) periods over 32. A hit
 whose phase lies in the middle half of the period takes the count latched on the rising edge, and any other hit takes
 the count latched on the falling edge, so the count is never read near the edge that changes it.
+
+The search sets the bank code once, when en rises, and it is then held, so after a change of supply en must be taken
+low and high again.
 
 ## The drawn line
 
@@ -187,6 +190,18 @@ Runs of 2026-12-23 for the register built into the macro:
   (251.8 user, 0.9 system), the tdc bench 45.1 (tt), 44.8 (slow_cold) and 46.1 (fast_hot) CPU minutes, the model
   bench 4.4 to 5.9 a run.
 
+- Run AT: `signoff sim signoff/lector.toml tdc --corner tt,slow_cold,fast_hot -j 3` on the working tree of commit
+  b9188f7 with the snapshot pins' settling time added to the bench, on the extracted line, seven tdc runs sharing the
+  machine with run AU: every row but power met, worst hit error 0.487, 0.791 and 0.585 LSB, no bubble and 855.5 uW
+  at tt, as in run AR, and the last snapshot pin settled 1.094 (tt), 2.064 (slow_cold)
+  and 0.869 (fast_hot) ns after its hit pin's edge over the forty snapshots; 56.5 to 58.3 CPU minutes a corner.
+- Run AU: the same bench in mismatch samples 1 to 3 at tt (a scratch copy of the configuration with a sampled row on
+  tdc.bubbles), on the extracted line: sample 1 read every snapshot right (worst hit error 0.669 LSB); sample 3
+  bubbled once in forty, on the first leading snapshot after the bank's 110 ns idle, where the register of tap 12
+  read high a tap that had fallen 3.6 ns before its clock; in sample 2 the lock deck's phase error at the flag was
+  188.6 ps (limit 78) and its kick ratio 0.950 (limit 0.9), and the conversion deck stopped at its start check, vctrl
+  having moved 6.0 mV (limit 5) by its idle window; 56.6 to 59.1 CPU minutes a sample.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -248,7 +263,9 @@ In four of the eight mismatch samples the model's DNL misses 0.5 LSB in the bin 
 locks 200 ps or more away from its nominal phase there (the model bench's loop run gave -523 to -82 ps over the
 samples, against about -312 ps, one cell, at a perfect lock). The pump's idle current flows into the mid-tap divider,
 whose node sat at about 0.79 V with vctrl at 0.57 V in sample 2, and each steering event shares that charge with
-vctrl. The tdc bench has no mismatch run, so the phase error row does not see it. It is an open item.
+vctrl. In the tdc bench's mismatch sample 2 at tt, another die than the model bench's sample 2 since a sample's
+draw depends on the netlist, the loop stood 188.6 ps off at the flag, against the phase error row's 78 ps (run AU).
+It is an open item.
 
 With every hit 1 ps after its plan, as committed after run O, the conversion decks of tt and slow_cold were run again
 from run N's lock decks (run P, `python3 -m lector.tdc --reuse` with the conversion deck rerun): no stop, no bubble,
@@ -317,9 +334,13 @@ as smaller devices.
 
 ### Mismatch
 
-With the preamplifier register the whole circuit has been run in mismatch only through the model bench (eight
-samples at tt, run AS) and the bank bench (both banks, each register its own draw, runs AQ and AS). The tdc bench in
-mismatch samples 1 to 4 at tt has not been run with it, and is listed in signoff/pending.
+With the preamplifier register the whole circuit has been run in mismatch through the model bench (eight samples at
+tt, run AS), the bank bench (both banks, each register its own draw, static taps, runs AQ and AS) and the tdc bench in
+samples 1 to 3 at tt (run AU). The whole circuit in mismatch samples at tt bubbles, an open item listed in
+signoff/pending: after an idle of its bank, a register whose tap fell a few ns before its clock can read it high
+(sample 3, one snapshot in forty), and in sample 2 the loop locked 188.6 ps off its phase, the kick ratio missed its
+limit and the conversion deck did not start. The bank bench does not try the first of these, because its taps are
+held still, 150 mV from vref, through the idle.
 
 Eight fixed seeds at tt (run M), the figures that the model will take. The line's DNL is that of its bins at the
 locked control, without the registers.
@@ -398,16 +419,17 @@ The idle input networks are generated from the register's netlist (the devices t
 leading register's at the levels they hold with the clock low, the trailing register's, whose clock is the inverted
 hit, with the clock high and the side nodes grounded. The conversion deck starts from an operating point at full
 supply with vctrl and the code taken from the lock deck at the flag and vref from the lock deck's end (it still
-settles after the flag at slow_cold), because the pump's steering gates drain vctrl while a ramping supply is low.
-It fails if that operating point fell back to a transient one, or if vctrl or vref has moved more than 5 mV when
-its idle window opens at 30 ns. Every hit is placed 1 ps after its plan, because gear stopped on 'timestep too
-small' at fast_hot at a register's decision on a hit planned right on a tap crossing. The hits start at
-110 ns, once the deck's loop has settled to its own control, which lies a few mV from the lock deck's. Twenty-eight
-of the forty hit edges are placed in clusters of seven, 6 ps apart from 18 ps before to 18 ps after four tap
-crossings (one of them across the wrap from code 31 to 0), from the tap timing of the cycles after the flag, and
-the other twelve are spread over the codes with a fixed seed. Every snapshot is printed
-with its code, known delay and error. The search logic draws no current in ngspice, so power leaves out its share
-until the flow's power report exists.
+settles after the flag at slow_cold), because the pump's steering gates drain vctrl while a ramping supply is low. It
+fails if that operating point fell back to a transient one, or if vctrl or vref has moved more than 5 mV when its idle
+window opens at 30 ns. Every hit is placed 1 ps after its plan, because gear stopped on 'timestep too small' at
+fast_hot at a register's decision on a hit planned right on a tap crossing. The hits start at 110 ns, once the deck's
+loop has settled to its own control, which lies a few mV from the lock deck's. Twenty-eight of the forty hit edges are
+placed in clusters of seven, 6 ps apart from 18 ps before to 18 ps after four tap crossings (one of them across the
+wrap from code 31 to 0), from the tap timing of the cycles after the flag, and the other twelve are spread over the
+codes with a fixed seed. Every snapshot is printed with its code, known delay and error, and with the time after its
+hit pin's edge at which the last of its bank's pins crossed half the supply (snapshot_settle_ns is the latest over the
+forty). The search logic draws no current in ngspice, so power leaves out its share until the flow's power report
+exists.
 
 The analog trtol is kept at 7 under co-simulation (`set xtrtol=7`). It was checked once on the first cut's
 schematics at tt, with the tdc bench of commit 3ebf1d0 (trtol 1, 54.5 CPU minutes for the bench) against the same
