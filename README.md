@@ -202,6 +202,14 @@ Runs of 2026-12-23 for the register built into the macro:
   188.6 ps (limit 78) and its kick ratio 0.950 (limit 0.9), and the conversion deck stopped at its start check, vctrl
   having moved 6.0 mV (limit 5) by its idle window; 56.6 to 59.1 CPU minutes a sample.
 
+- Run AV: `time bash .ci/run` in a fresh clone of commit 639f511 with an empty HOME, on an 8-core machine: exit 0,
+  dline SIGNOFF PASS, lector SIGNOFF OPEN with power (855.5 uW at tt) and dnl (0.067 to 0.729 LSB, four of eight
+  samples over 0.5) open, bank_decisions 0 in every sample, the snapshot pins settled as in run AT; 95.7 minutes of
+  wall time and 383.8 CPU minutes (382.6 user, 1.2 system), the tdc bench 65.3 (tt), 65.0 (slow_cold) and 65.7
+  (fast_hot) CPU minutes, the model bench 6.5 to 9.1 a run. The decks are those of run AS, whose tdc bench took
+  45.1 to 46.1 and model runs 4.4 to 5.9, with only the snapshot settling read added to the tdc bench's Python, so the
+  rise is the machine's.
+
 Earlier runs, before the split, which the design notes cite: run F (`.ci/run` in a fresh clone of 92a7f26), run G
 (crossings at 839271a) and run H (mismatch at 92a7f26).
 
@@ -290,8 +298,8 @@ alone it grew by 627 ps at tt and one snapshot in forty bubbled at the wrap (run
 | vref from its final value at the flag (R7) | within 5 mV | -12.1 mV at slow_cold | run N, extracted |
 | register input offset sigma (plan; review ≤ 30 mV) | ≤ 5 mV | 27.5 mV at tt, 30.1 mV at slow_cold over seeds 1 to 7 | run AQ, schematic |
 | bank bench wrong decisions in each of 8 samples (review, R20) | 0 | 0 at tt and fast_hot, 2 to 11 at slow_cold in six seeds, two with no operating point | run AQ, schematic |
-| tdc bench CPU at every corner (R1) | ≤ 30 min | 43.7 (tt), 43.5 (slow_cold), 44.1 (fast_hot) min | run V |
-| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 252.7 min (228.6 in run V) | run AS |
+| tdc bench CPU at every corner (R1) | ≤ 30 min | 65.3 (tt), 65.0 (slow_cold), 65.7 (fast_hot) min (45.1 to 46.1 in run AS) | run AV |
+| whole of `.ci/run`, user plus system (R1) | ≤ 200 min | 383.8 min (252.7 in run AS, 228.6 in run V) | run AV |
 
 ### Crossings
 
@@ -388,9 +396,11 @@ corners (run AR). The design failure notes give the figures and causes, and sign
 
 ### CPU
 
-The last clean-clone CI, run AS, took 63.7 minutes of wall time and 252.7 CPU minutes on an 8-core machine, with
-the bank bench's eight samples (about 11 CPU minutes) and the trim bench's charge run added since run V.
-On a 2-core machine that is about 126 minutes of wall time, over CI's 120 (an estimate from the CPU time).
+The last clean-clone CI, run AV, took 95.7 minutes of wall time and 383.8 CPU minutes on an 8-core machine, on the
+same decks as run AS (63.7 minutes and 252.7 CPU minutes, with the bank bench's eight samples, about 11 CPU minutes,
+and the trim bench's charge run added since run V); the tdc bench took 1.45 times its CPU of run AS and the model runs
+about 1.5 times, so the machine was slower. On a 2-core machine run AS's CPU time is about 126 minutes of wall time
+and run AV's about 192, both over CI's 120 (estimates from the CPU time; no 2-core run was made).
 
 Run V took 58.6 minutes of wall time and 228.6 CPU minutes (227.6 user, 1.0 system) for the whole of `.ci/run` on
 an 8-core machine, over the review's 200 minutes. The tdc bench took 43.7 (tt), 43.5 (slow_cold) and 44.1
