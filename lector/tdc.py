@@ -345,10 +345,10 @@ class Bench:
                 # the snapshot pins are settled once the last of them has crossed half the supply, counted from the
                 # hit pin's edge, up to the bank's next hit (or en falling, for its last)
                 pin = measure.last_before(hit_edges[edge], when)
-                following = [time for time in hit_edges[edge] if time > pin]
-                settle = measure.last_change(snaps["time"], bank_pins, half, pin, following[0] if following else t_en_fall)
+                following = next((time for time in hit_edges[edge] if time > pin), t_en_fall)
+                settle = measure.last_change(snaps["time"], bank_pins, half, pin, following)
                 settles.append(settle)
-                bits = [int(np.interp(when + READ_AFTER, snaps["time"], snaps[f"snap_{bank}{k}"]) > half) for k in range(32)]
+                bits = [int(np.interp(when + READ_AFTER, snaps["time"], values) > half) for values in bank_pins]
                 code, transitions = measure.decode(bits)
                 bubbles += transitions != 2
                 known = when - measure.last_before(tap32, when)
