@@ -42,13 +42,13 @@ Pins
      - output
      - taps 1 to 32 as frozen at the hit's rising edge, held until the next one; settled 1.09 (tt), 2.06
        (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots
-       (run AT); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a
+       (run AT, extracted); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a
        few ns before the edge can read high
    * - snap_f0 to snap_f31
      - output
      - taps 1 to 32 as frozen at the hit's falling edge, held until the next one; settled 1.09 (tt), 2.06
        (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots
-       (run AT); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a
+       (run AT, extracted); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a
        few ns before the edge can read high
 
 Operating range
@@ -122,7 +122,7 @@ the three corners, with a worst hit error of 0.487 (tt), 0.791 (slow_cold) and 0
 855.5 uW at tt (run AR). In the bank bench, whose taps are held still, it read every register right in eight mismatch
 samples at tt and at fast_hot but misread 2 to 11 of 384 decisions in six samples at slow_cold (run AQ), an open item.
 The whole circuit in mismatch samples at tt bubbles, also an open item: after an idle of its bank, a register whose
-tap fell a few ns before its clock can read it high (one snapshot in forty in sample 3 of run AU), and in sample 2
+tap fell a few ns before its clock can read it high (one snapshot in forty in sample 3 of run AU, extracted), and in sample 2
 the phase error at lock was 188.6 ps against 78 and the kick ratio 0.950 against 0.9.
 
 .. list-table::

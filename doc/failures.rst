@@ -378,8 +378,10 @@ DNL over the limit in half of the mismatch samples
    mismatch current times its 25 kohm, to 0.79 V against a vctrl of 0.57 V in sample 2. At each steering event the
    source's drain node, which sat at that level, shares its charge with vctrl, and the loop settles where the pulse width cancels it, about
    33 fC or 220 ps of a 150 uA pump. No circuit change has been tried yet. Holding the idle branch at vctrl with a
-   buffer, or a pump with no idle current, would remove the cause. The tdc bench has no mismatch run and does not
-   see it.
+   buffer, or a pump with no idle current, would remove the cause. In the tdc bench's mismatch sample 2 at tt the
+   loop stood 188.6 ps off at the flag, with a kick ratio of 0.950, and vctrl moved 6.0 mV before the conversion
+   deck's idle window (run AU, extracted); that sample's pump and divider were not probed, so this cause is the first
+   suspect there, not a finding.
 
 Cell sizing slip drawn in the layout alone
    The first planted slip drew one cell's heads at a quarter of their width in the layout only. The line then failed

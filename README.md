@@ -27,8 +27,8 @@ en  ─► search ─► hold, pfd_rst, run, launch, bank[2:0], lock
 | hit | input | discriminated crystal pulse, at least 2 ns high and 2 ns low |
 | en | input | high to calibrate and run; low clears the search at once; must be low until the supply is up; the search starts when en rises |
 | lock | output | high once the loop has settled after the search |
-| snap_r0 to snap_r31 | output | taps 1 to 32 as frozen at the hit's rising edge, held until the next one; settled 1.09 (tt), 2.06 (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots (run AT); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a few ns before the edge can read high |
-| snap_f0 to snap_f31 | output | taps 1 to 32 as frozen at the hit's falling edge, held until the next one; settled 1.09 (tt), 2.06 (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots (run AT); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a few ns before the edge can read high |
+| snap_r0 to snap_r31 | output | taps 1 to 32 as frozen at the hit's rising edge, held until the next one; settled 1.09 (tt), 2.06 (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots (run AT, extracted); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a few ns before the edge can read high |
+| snap_f0 to snap_f31 | output | taps 1 to 32 as frozen at the hit's falling edge, held until the next one; settled 1.09 (tt), 2.06 (slow_cold) and 0.87 (fast_hot) ns after the hit pin's edge, the latest of the tdc bench's forty snapshots (run AT, extracted); the fine code comes from where the taps rose, since after an idle of the bank a tap that fell a few ns before the edge can read high |
 
 The fine code of a snapshot is the index of the last tap that the reference's rising edge has passed, modulo 32, so
 code 0 means tap 32. A valid snapshot has exactly one rising and one falling transition, read circularly. The chip
@@ -272,8 +272,8 @@ locks 200 ps or more away from its nominal phase there (the model bench's loop r
 samples, against about -312 ps, one cell, at a perfect lock). The pump's idle current flows into the mid-tap divider,
 whose node sat at about 0.79 V with vctrl at 0.57 V in sample 2, and each steering event shares that charge with
 vctrl. In the tdc bench's mismatch sample 2 at tt, another die than the model bench's sample 2 since a sample's
-draw depends on the netlist, the loop stood 188.6 ps off at the flag, against the phase error row's 78 ps (run AU).
-It is an open item.
+draw depends on the netlist, the loop stood 188.6 ps off at the flag, against the phase error row's 78 ps (run AU,
+extracted). It is an open item.
 
 With every hit 1 ps after its plan, as committed after run O, the conversion decks of tt and slow_cold were run again
 from run N's lock decks (run P, `python3 -m lector.tdc --reuse` with the conversion deck rerun): no stop, no bubble,
@@ -344,7 +344,7 @@ as smaller devices.
 
 With the preamplifier register the whole circuit has been run in mismatch through the model bench (eight samples at
 tt, run AS), the bank bench (both banks, each register its own draw, static taps, runs AQ and AS) and the tdc bench in
-samples 1 to 3 at tt (run AU). The whole circuit in mismatch samples at tt bubbles, an open item listed in
+samples 1 to 3 at tt (run AU, extracted line). The whole circuit in mismatch samples at tt bubbles, an open item listed in
 signoff/pending: after an idle of its bank, a register whose tap fell a few ns before its clock can read it high
 (sample 3, one snapshot in forty), and in sample 2 the loop locked 188.6 ps off its phase, the kick ratio missed its
 limit and the conversion deck did not start. The bank bench does not try the first of these, because its taps are
